@@ -1,0 +1,15 @@
+# ma_spl_mux2_1 cell description
+
+namespace eval ::cell {
+    variable name          ma_spl_mux2_1
+    variable ports         {A0 A1 S VGND VNB VPB VPWR X}
+    variable inputs        {A0 A1 S}
+    variable outputs       {X}
+    variable function      {X = (S & A1) | (!S & A0)}
+    # A0 and A1 reach the sources of the pass network
+    variable diffusion     {A0 A1}
+    variable three_state   {}
+    variable clocks        {}
+    variable paired        sky130_fd_sc_hd__mux2_1
+    variable sites         9
+}

@@ -1,0 +1,7 @@
+** resistor
+.subckt resistor A Y VGND VNB VPB VPWR
+*.PININFO A:I Y:O VGND:I VNB:I VPB:I VPWR:I
+XM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XM2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 m=1
+XR1 Y out VGND sky130_fd_pr__res_high_po_0p35 L=3.5 mult=1 m=1
+.ends

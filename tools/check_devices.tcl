@@ -1,0 +1,391 @@
+#!/usr/bin/env tclsh
+# CDL device check
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# list allowed transistor models
+set models {sky130_fd_pr__pfet_01v8 sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt}
+
+# map SPICE suffixes to powers of ten in um
+set suffixes {f -9 p -6 n -3 u 0}
+
+# Values are compared with a small slack so that an exact floor computed
+# through W/nf or a suffix is not rejected for rounding.
+set slack 1e-9
+
+# Errors mean a netlist could not be checked and exit with 2, rule
+# violations exit with 1.
+set violations 0
+set errors 0
+
+# report problems
+proc report_error {message} {
+    incr ::errors
+    puts stderr "check_devices: error: $message"
+}
+
+proc report_violation {path line name message} {
+    incr ::violations
+    puts "check_devices: $path:$line: $name: $message"
+}
+
+# write a count with its noun
+proc plural {number noun} {
+    return "$number $noun[expr {$number == 1 ? "" : "s"}]"
+}
+
+# load limits
+set template_path [file join $root template sky130_hd.tcl]
+if {[catch {source $template_path} message]} {
+    puts stderr "check_devices: error: cannot load $template_path: $message"
+    exit 2
+}
+foreach limit {min_width min_length restore_length} {
+    if {![info exists template::$limit] || ![string is double -strict [set template::$limit]]} {
+        puts stderr "check_devices: error: $template_path gives no number for $limit"
+        exit 2
+    }
+    set $limit [set template::$limit]
+}
+
+# Join continuation lines onto their statement and drop comments. Each
+# statement keeps the number of the line where it starts.
+proc read_statements {path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set statements {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "*"} {
+            continue
+        }
+        if {[string index $text 0] eq "+"} {
+            if {[llength $statements] == 0} {
+                error "$path:$number: continuation line with nothing to continue"
+            }
+            lset statements end 1 "[lindex $statements end 1] [string range $text 1 end]"
+            continue
+        }
+        lappend statements [list $number $text]
+    }
+    return $statements
+}
+
+# Split a statement on white space, keeping quoted and braced
+# expressions whole.
+proc split_fields {text} {
+    set fields {}
+    set field ""
+    set quote ""
+    set depth 0
+    foreach char [split $text ""] {
+        if {$quote ne ""} {
+            if {$char eq $quote} {
+                set quote ""
+            }
+        } elseif {$depth > 0} {
+            if {$char eq "\{"} {
+                incr depth
+            } elseif {$char eq "\}"} {
+                incr depth -1
+            }
+        } elseif {$char eq "'" || $char eq "\""} {
+            set quote $char
+        } elseif {$char eq "\{"} {
+            incr depth
+        } elseif {[string is space $char]} {
+            if {$field ne ""} {
+                lappend fields $field
+                set field ""
+            }
+            continue
+        }
+        append field $char
+    }
+    if {$quote ne "" || $depth > 0} {
+        error "unbalanced quote or brace"
+    }
+    if {$field ne ""} {
+        lappend fields $field
+    }
+    return $fields
+}
+
+# Evaluate a parameter value to a number. With units, a plain number is
+# in um and a suffix scales it. Without units, no suffix is accepted.
+proc evaluate {text units} {
+    set body $text
+    if {[regexp {^'(.*)'$} $text -> inner] || [regexp {^"(.*)"$} $text -> inner] || [regexp {^\{(.*)\}$} $text -> inner]} {
+        set body $inner
+    }
+
+    # rebuild as a Tcl expression of floating literals and operators
+    set expression ""
+    set rest [string trim $body]
+    while {$rest ne ""} {
+        if {[regexp {^(\d+\.?\d*|\.\d+)(?:[eE]([-+]?\d+))?([A-Za-z]*)(.*)$} $rest -> mantissa exponent suffix rest]} {
+            if {$exponent eq ""} {
+                set exponent 0
+            }
+            set suffix [string tolower $suffix]
+            if {$suffix ne ""} {
+                if {!$units || ![dict exists $::suffixes $suffix]} {
+                    error "cannot evaluate $text"
+                }
+                set exponent [expr {$exponent + [dict get $::suffixes $suffix]}]
+            }
+            append expression " ${mantissa}e$exponent"
+        } elseif {[regexp {^([-+*/()])(.*)$} $rest -> operator rest]} {
+            append expression " $operator"
+        } else {
+            error "cannot evaluate $text"
+        }
+        set rest [string trimleft $rest]
+    }
+    if {$expression eq "" || [catch {expr $expression} value]} {
+        error "cannot evaluate $text"
+    }
+    if {![string is double -strict $value] || !($value > -1e9 && $value < 1e9)} {
+        error "cannot evaluate $text"
+    }
+    return $value
+}
+
+# check the size of one transistor
+proc check_transistor {path line name nodes parameters} {
+    global min_width min_length restore_length slack
+
+    if {[llength $nodes] != 4} {
+        report_error "$path:$line: $name: [llength $nodes] nodes, a transistor has 4"
+        return
+    }
+
+    # collect parameters
+    set values {}
+    foreach parameter $parameters {
+        set position [string first = $parameter]
+        set key [string toupper [string range $parameter 0 [expr {$position - 1}]]]
+        if {[dict exists $values $key]} {
+            report_error "$path:$line: $name: parameter $key given twice"
+            return
+        }
+        dict set values $key [string range $parameter [expr {$position + 1}] end]
+    }
+    foreach key {W L} {
+        if {![dict exists $values $key]} {
+            report_error "$path:$line: $name: no $key given"
+            return
+        }
+    }
+
+    # evaluate sizes
+    if {[catch {
+        set width [evaluate [dict get $values W] 1]
+        set length [evaluate [dict get $values L] 1]
+        set fingers 1
+        if {[dict exists $values NF]} {
+            set fingers [evaluate [dict get $values NF] 0]
+        }
+        set multiplier 1
+        if {[dict exists $values M]} {
+            set multiplier [evaluate [dict get $values M] 0]
+        }
+    } message]} {
+        report_error "$path:$line: $name: $message"
+        return
+    }
+    if {$fingers < 1 || $fingers != floor($fingers)} {
+        report_error "$path:$line: $name: nf [format %g $fingers] is not a positive whole number"
+        return
+    }
+    if {$multiplier < 1 || $multiplier != floor($multiplier)} {
+        report_error "$path:$line: $name: m [format %g $multiplier] is not a positive whole number"
+        return
+    }
+
+    # The netlister writes W as the total over all fingers for both the
+    # plain and the _nf symbols, so the finger width is W/nf.
+    set finger_width [expr {$width / $fingers}]
+    set width_label [expr {$fingers == 1 ? "W" : "W/nf"}]
+    if {$finger_width < $min_width - $slack} {
+        report_violation $path $line $name "$width_label [format %g $finger_width] below min_width $min_width"
+    }
+    if {$length < $min_length - $slack} {
+        report_violation $path $line $name "L [format %g $length] below min_length $min_length"
+    }
+    if {[string match -nocase *restore* $name] && $length < $restore_length - $slack} {
+        report_violation $path $line $name "restore L [format %g $length] below restore_length $restore_length"
+    }
+}
+
+# check one element and return 1 if it is a device
+proc check_element {path line fields} {
+    global models cells
+
+    set name [lindex $fields 0]
+    set kind [string tolower [string index $name 0]]
+    if {$kind ni {x m}} {
+        report_violation $path $line $name "element type [string toupper $kind] not allowed, only X or M transistors"
+        return 1
+    }
+
+    # split nodes, model and parameters
+    set positional {}
+    set parameters {}
+    foreach field $fields {
+        if {[string first = $field] >= 0} {
+            if {![regexp {^[^=]+=.+$} $field]} {
+                report_error "$path:$line: $name: malformed parameter $field"
+                return 1
+            }
+            lappend parameters $field
+        } elseif {[llength $parameters]} {
+            report_error "$path:$line: $name: parameter $field has no '='"
+            return 1
+        } else {
+            lappend positional $field
+        }
+    }
+    if {[llength $positional] < 3} {
+        report_error "$path:$line: $name: too few fields"
+        return 1
+    }
+    set model [string tolower [lindex $positional end]]
+    set nodes [lrange $positional 1 end-1]
+
+    if {$model in $models} {
+        check_transistor $path $line $name $nodes $parameters
+        return 1
+    }
+
+    # A PDK primitive is a device even if some file defines it as a cell.
+    if {$kind eq "x" && ![string match sky130_fd_pr__* $model] && [dict exists $cells $model]} {
+        set definitions [dict get $cells $model]
+        if {[dict exists $definitions $path]} {
+            set ports [dict get $definitions $path]
+        } else {
+            set ports [lindex [dict values $definitions] 0]
+        }
+        if {[llength $nodes] != $ports} {
+            report_error "$path:$line: $name: [llength $nodes] pins, cell $model has $ports"
+        }
+        return 0
+    }
+
+    report_violation $path $line $name "model $model not allowed, only [join $models {, }]"
+    return 1
+}
+
+# check arguments
+if {[llength $argv] == 0} {
+    puts stderr "check_devices: error: no CDL file given"
+    puts stderr "usage: tclsh tools/check_devices.tcl file.cdl ..."
+    exit 2
+}
+
+# read files and collect cell definitions
+set cells {}
+set elements {}
+set checked {}
+foreach path $argv {
+    if {![file isfile $path] || ![file readable $path]} {
+        report_error "$path: cannot read file"
+        continue
+    }
+    if {[catch {read_statements $path} statements]} {
+        report_error $statements
+        continue
+    }
+    lappend checked $path
+
+    set open ""
+    set ended 0
+    set file_elements {}
+    foreach statement $statements {
+        lassign $statement line text
+        if {$ended} {
+            report_error "$path:$line: statement after .end"
+            break
+        }
+        if {[catch {split_fields $text} fields]} {
+            report_error "$path:$line: $fields"
+            continue
+        }
+        set first [string tolower [lindex $fields 0]]
+        switch -glob -- $first {
+            .subckt {
+                set cell [string tolower [lindex $fields 1]]
+                if {$open ne ""} {
+                    report_error "$path:$line: .subckt inside .subckt [lindex $open 0] from line [lindex $open 1]"
+                } elseif {$cell eq ""} {
+                    report_error "$path:$line: .subckt without a name"
+                } elseif {[dict exists $cells $cell $path]} {
+                    report_error "$path:$line: cell $cell defined twice"
+                } else {
+                    set ports 0
+                    foreach field [lrange $fields 2 end] {
+                        if {[string first = $field] < 0} {
+                            incr ports
+                        }
+                    }
+                    dict set cells $cell $path $ports
+                }
+                set open [list $cell $line]
+            }
+            .ends {
+                set cell [string tolower [lindex $fields 1]]
+                if {$open eq ""} {
+                    report_error "$path:$line: .ends without .subckt"
+                } elseif {$cell ne "" && $cell ne [lindex $open 0]} {
+                    report_error "$path:$line: .ends $cell closes .subckt [lindex $open 0]"
+                }
+                set open ""
+            }
+            .end {
+                set ended 1
+            }
+            .include - .lib - .param - .global - .option - .options {}
+            .* {
+                report_error "$path:$line: unknown directive $first"
+            }
+            {[a-z]*} {
+                lappend file_elements [list $line $fields]
+            }
+            default {
+                report_error "$path:$line: cannot parse line"
+            }
+        }
+    }
+    if {$open ne ""} {
+        report_error "$path: .subckt [lindex $open 0] from line [lindex $open 1] has no .ends"
+    }
+    dict set elements $path $file_elements
+}
+
+# check devices
+set total 0
+foreach path $checked {
+    set count 0
+    foreach element [dict get $elements $path] {
+        lassign $element line fields
+        incr count [check_element $path $line $fields]
+    }
+    puts "check_devices: $path: [plural $count device]"
+    if {$count == 0} {
+        report_error "$path: no devices"
+    }
+    incr total $count
+}
+
+# summarize
+puts "check_devices: [plural [llength $argv] file], [plural $total device], [plural $violations violation], [plural $errors error]"
+if {$errors} {
+    exit 2
+}
+if {$violations} {
+    exit 1
+}
