@@ -55,7 +55,14 @@ devices: $(BUILT_CDL)
 signoff: cells
 	signoff run signoff/marrow.toml
 
-test: unit cells devices signoff
+# run one stage and print its time
+stage = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
+
+test:
+	$(call stage,unit)
+	$(call stage,cells)
+	$(call stage,devices)
+	$(call stage,signoff)
 
 clean:
 	rm -rf build

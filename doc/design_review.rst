@@ -1,0 +1,109 @@
+Design review
+=============
+
+This table holds every finding against the plan ("marrow-slice architecture") and the cases found since. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the part and its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - A restore pMOS of 0.42/0.15 um beats a depth-2 pass chain driven by buf_1 at ss: the node settles at 0.93 V, above the trip point, and the cell sticks. Behind nand2_1 it is still at 1.6 V after 28 ns. Sign-off drives pins from ideal sources and passes.
+     - high
+     - The restore pMOS is 0.42 um wide with L = ``restore_length`` (0.5 um) from the template, and is never scaled with drive.
+     - ``tools/check_devices.tcl`` (restore L at least 0.5 um, tests in ``tests/test_devices.tcl``). The restore bench is pending (``mission:bench:restore``).
+   * - O2
+     - Arcs of diffusion inputs characterised behind buf_1 cannot agree with the arcs check, which drives the pin from an ideal ramp (A0 to X falling, 199 ps ideal against 164 ps behind buf_1 at tt).
+     - high
+     - Superseded by L2. Those arcs go on a pending row starting with 'tool:' and benches/diffusion stands in.
+     - Pending with the characteriser (``mission:views:characteriser``, ``mission:bench:diffusion``).
+   * - O3
+     - A single gated inverter makes ma_sphl_ebuf_1 inverting (Z = !A).
+     - high
+     - Two stages: the SPHL stage, then a three-state inverter.
+     - Pending with the cell (``mission:cell:ma_sphl_ebuf_1``).
+   * - O4, B5
+     - MAJ(A, B, C) needs 10 nFETs in two strips, 11 to 14 sites against maj3_1's 8.
+     - medium
+     - Cell area comes from the stick diagram. The hd area is a comparison, never a limit.
+     - The README cell table. ma_spl_mux2_1 takes 9 sites, as mux2_1 does.
+   * - O5
+     - The chain study had nothing to set, because every cell restores its own output.
+     - medium
+     - The study includes the driver and the restore pMOS and sets D_max, the deepest pass path of any cell.
+     - Pending (``mission:study:chain``).
+   * - L1
+     - At ss with buf_1 driving, the node's low level at depth 8 is 1.08 V with L = 0.5 um, so the cell sticks.
+     - high
+     - A depth is accepted only if the node stays 0.2 V below the trip point at ss with the restore pMOS fully on. ma_spl_mux2_1 has depth 1. The restoring inverter of ma_spl_mux2_1 is nfet 0.65 um against pfet 0.42 um, which sets its trip point to 0.75 V at ss (one DC sweep on the schematic netlist).
+     - Pending (``mission:study:chain``, ``mission:bench:restore``).
+   * - L2
+     - Behind buf_1 the pin sees only 16 to 75 ps for any input ramp, so the ramp into buf_1 cannot be the table index. A0's charge over swing depends on state (0.36 fF deselected, 4.4 fF selected and falling).
+     - high
+     - Index 1 is the pin's own transition, reached with an added net capacitance. Capacitance is written for the selected state.
+     - Pending with the characteriser (``mission:views:characteriser``).
+   * - L3
+     - The holder's pin has no driver-off state, and the ebuf capacitance fault gives -25 fF with Z held high, which would crash a characteriser instead of failing the arcs check.
+     - high
+     - The holder is signed off by a bench. Z is measured in both internal states, and the fault is planted with Z driven low.
+     - Pending (``mission:cell:ma_sphl_hold_1``, ``mission:fault:ebuf_cap_driver_on``).
+   * - L4
+     - An nfet_01v8 passes only 0.92 V at ss, so rises creep and a measure window sized at tt can end before the crossing.
+     - medium
+     - Pass devices that pass a high are nfet_01v8_lvt (both pass devices of ma_spl_mux2_1), the trip point is set low, and the characteriser fails on a missing measure.
+     - LVS of ma_spl_mux2_1 (device kinds), ``tools/check_devices.tcl``. The characteriser's own tests are pending.
+   * - L5
+     - Setup and hold of dfxtp_1 span -1.6 to +2.0 ns at ss, so a bracket starting at zero returns its own end.
+     - medium
+     - Bracket -2.5 to +2.5 ns, both ends simulated first, 14 steps.
+     - Pending with ma_dff2_1.
+   * - B1
+     - Characterisation at 7 by 7 with one deck per arc takes about 45 minutes on 2 cores.
+     - high
+     - One ngspice process per cell and corner, 5 by 5 tables, and a unit test on the planned run count.
+     - Pending with the characteriser.
+   * - B2
+     - The ebuf capacitance fault would characterise the whole library again inside the sign-off run.
+     - high
+     - Liberty fragments per cell and corner, and pin capacitance as its own make step.
+     - Pending with the characteriser.
+   * - B3
+     - A 16-stage chain with 8 loads at ss needs more than a 200 ns window.
+     - medium
+     - Windows of 60 ns at tt and 400 ns at ss, 50 ps maximum step.
+     - Pending (``mission:study:chain``).
+   * - B4
+     - 100 adds of the extracted slice take 18.5 minutes a version at tt.
+     - medium
+     - 32 adds from a fixed seed.
+     - Pending (``mission:study:adder_comparison``).
+   * - R1
+     - The select arcs (S to X) are run with the data inputs held by ideal sources. With A0 low and S falling, the pass node discharges through A0's driver as well.
+     - high
+     - Holds. The ``select_behind_buf1`` bench on the extracted ma_spl_mux2_1 measures S to X falling at 233 ps with A0 ideal and 254 ps with A0 held by buf_1 at tt (+8.9 %), and 348 ps against 388 ps at ss (+11.5 %). The characteriser must hold every static diffusion input through buf_1 (``doc/characterisation.rst``).
+     - Stretch row ``select_arc_behind_buf1`` of ``signoff/marrow.toml``, and ``mission:case:select_arc_behind_buf1``.
+   * - R2
+     - The setup and hold search has no limit on CLK to Q, so it stops where the latch only just resolves and Q is late.
+     - high
+     - Not built yet. A pass is defined as the right value with CLK to Q at most 10 % above its early-data value (``doc/characterisation.rst``).
+     - ``mission:case:constraint_pass``.
+   * - R3
+     - A re-enabled ma_sphl_ebuf_1 first drives the value left on its inner node, and a run that starts disabled never sees it.
+     - medium
+     - Not built yet. Each enable measurement starts from an enabled phase at the opposite A (``doc/characterisation.rst``).
+     - ``mission:case:ebuf_enable_history``.
+   * - R4
+     - Pin A of ma_sphl_ebuf_1 carries the drain of its restore pMOS, but the narrow definition of a diffusion input leaves it with an ideal source.
+     - medium
+     - Not built yet. A diffusion input is any input pin on a source or drain, a restore pMOS's included (``doc/characterisation.rst``). ma_spl_mux2_1 has no such pin beyond A0 and A1.
+     - ``mission:case:ebuf_a_diffusion``.
+   * - R5
+     - A vertical lvt pass gate 0.42 um wide near VGND puts lvtn within 0.38 um of the lvtn of a cell flipped about VGND and shifted by whole sites (lvtn.2 and lvtn.1a in the abutment check).
+     - high
+     - The pass strip of ma_spl_mux2_1 starts at y = 0.37 um, so its lvtn keeps 0.19 um from the VGND edge. No hd cell draws lvtn, and hvtp of a neighbour lies outside the cell's lvtn in x, so lvtn.9 holds.
+     - The abutment check of ``signoff run``.
