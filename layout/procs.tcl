@@ -4,7 +4,6 @@ source [file join [file dirname [file normalize [info script]]] .. template sky1
 
 namespace eval layout {
     variable width 0
-    variable cellname ""
     variable ports {}
 }
 
@@ -26,13 +25,10 @@ proc layout::rect {layer x0 y0 x1 y1} {
 # start a row cell of the given number of sites
 proc layout::begin {name sites} {
     variable width
-    variable cellname
     variable ports
-    set cellname $name
 
     # port order from the cell description
     set root [file dirname [file dirname [file normalize [info script]]]]
-    namespace eval ::cell {}
     source [file join $root cells $name cell.tcl]
     set ports $::cell::ports
     if {$::cell::name ne $name || $::cell::sites != $sites} {
@@ -72,10 +68,9 @@ proc layout::begin {name sites} {
     property MASKHINTS_STDCELL [um 0] [um 0] [um $width] [um $height]
 }
 
-# finish the cell: ports, LEF properties and a save
+# finish the cell: supply ports and LEF properties
 proc layout::finish {} {
     variable width
-    variable cellname
     set height $template::row_height
     set half [expr {$template::rail_width / 2.0}]
 

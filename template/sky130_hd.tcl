@@ -18,6 +18,9 @@ namespace eval template {
     variable npc_y          {0.975 1.345}
     variable hvtp_y         {1.25 2.72}
 
+    # no taps inside cells; the block places this cell in every column
+    variable tap_cell       sky130_fd_sc_hd__tapvpwrvgnd_1
+
     # device floors
     variable min_width      0.42
     variable min_length     0.15

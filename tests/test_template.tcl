@@ -191,6 +191,16 @@ foreach {name unit} {good_1nm.gds 0.001 good_halfnm.gds 0.0005} {
         "*met1 68/20 top rail centre 2.72*"] {measure [case_kit $name]}
 }
 
+# pieces of unequal extent, in both orders
+foreach name {pieces_in_order.gds pieces_reversed.gds} {
+    expect "measure $name" 0 [list \
+        "*nwell 64/20 y 1.305 2.91\n*" \
+        "*nwell 64/20 past left edge 0.19\n*" \
+        "*nwell 64/20 past right edge 0.19\n*" \
+        "*psdm 94/20 y 1.355 2.91\n*" \
+        "*psdm 94/20 covers the cell width: yes*"] {measure [case_kit $name]}
+}
+
 # garbled files
 foreach {name pattern} {
     past_eof.gds     {*runs past the end of file*}

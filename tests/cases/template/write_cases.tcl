@@ -135,6 +135,13 @@ set good [structure $inv [row_layers 1]]
 set cases(good_1nm.gds) [library 1e-9 [list $filler $good $filler]]
 set cases(good_halfnm.gds) [library 5e-10 [list $filler [structure $inv [list [boundary 235 4 0 0 2760 5440] {*}[row_layers 2]]]]]
 
+# nwell and psdm in two unequal pieces, in both orders; the extents must not depend on the order
+set first [list [boundary 64 20 -190 1305 700 2500] [boundary 94 20 0 1355 700 2600]]
+set second [list [boundary 64 20 600 1400 1570 2910] [boundary 94 20 650 1500 1380 2910]]
+set rest [row_layers 1 {nwell psdm}]
+set cases(pieces_in_order.gds) [library 1e-9 [list $filler [structure $inv [concat $first $second $rest]]]]
+set cases(pieces_reversed.gds) [library 1e-9 [list $filler [structure $inv [concat $rest [lreverse $second] [lreverse $first]]]]]
+
 # inv_1 with one layer left out
 foreach layer {areaid.sc nwell psdm nsdm npc hvtp rails} {
     set cases(no_$layer.gds) [library 1e-9 [list $filler [structure $inv [row_layers 1 $layer]]]]
