@@ -71,20 +71,21 @@ proc structure {name elements} {
     return $bytes
 }
 
-proc boundary {layer datatype x1 y1 x2 y2} {
-    set bytes [record BOUNDARY none]
-    append bytes [int16s LAYER $layer] [int16s DATATYPE $datatype]
+# a rectangle as a BOUNDARY or a BOX element
+proc rectangle {element type_record layer type x1 y1 x2 y2} {
+    set bytes [record $element none]
+    append bytes [int16s LAYER $layer] [int16s $type_record $type]
     append bytes [int32s XY $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]
     append bytes [record ENDEL none]
     return $bytes
 }
 
+proc boundary {layer datatype x1 y1 x2 y2} {
+    return [rectangle BOUNDARY DATATYPE $layer $datatype $x1 $y1 $x2 $y2]
+}
+
 proc box {layer boxtype x1 y1 x2 y2} {
-    set bytes [record BOX none]
-    append bytes [int16s LAYER $layer] [int16s BOXTYPE $boxtype]
-    append bytes [int32s XY $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]
-    append bytes [record ENDEL none]
-    return $bytes
+    return [rectangle BOX BOXTYPE $layer $boxtype $x1 $y1 $x2 $y2]
 }
 
 proc path {layer datatype width args} {
