@@ -65,6 +65,8 @@ proc layout::begin {name sites} {
     property MASKHINTS_PSDM [um 0] [um $bottom] [um $width] [um $top]
     lassign $template::npc_y bottom top
     property MASKHINTS_NPC [um 0] [um $bottom] [um $width] [um $top]
+    lassign $template::hvtp_band_y bottom top
+    property MASKHINTS_HVTP [um 0] [um $bottom] [um $width] [um $top]
     property MASKHINTS_STDCELL [um 0] [um 0] [um $width] [um $height]
 }
 
@@ -80,6 +82,17 @@ proc layout::finish {} {
     port_label VPB nwell 0.145 [expr {$height - 0.085}] 0.315 [expr {$height + 0.085}] power
     rect pwell 0.145 -0.085 0.315 0.085
     port_label VNB pwell 0.145 -0.085 0.315 0.085 ground
+
+    # keep pMOS gates clear of the hvtp band, which no DRC deck here checks
+    lassign $template::hvtp_band_y band_bottom
+    place_box 0 [expr {$band_bottom - $template::hvtp_gate_gap}] $width $height
+    select clear
+    select area pfet
+    set gates [lindex [what -list] 0]
+    select clear
+    if {[llength $gates]} {
+        error "layout: a pMOS gate lies within $template::hvtp_gate_gap um of the hvtp band at y = $band_bottom um"
+    }
 
     property LEFclass CORE
     property LEFsite $template::site_name
@@ -101,6 +114,12 @@ proc layout::port_label {name layer x0 y0 x1 y1 {use signal} {direction inout}} 
     port use $use
     port class $direction
     select clear
+}
+
+# a label that names an inner net, so that extraction and probes keep the name
+proc layout::net_label {name layer x0 y0 x1 y1} {
+    place_box $x0 $y0 $x1 $y1
+    label $name FreeSans 0.2um 0 0 0 c $layer
 }
 
 # a signal pin: an li1 rectangle, labelled whole, that a met1 grid point lies in

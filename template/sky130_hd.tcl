@@ -18,6 +18,13 @@ namespace eval template {
     variable npc_y          {0.975 1.345}
     variable hvtp_y         {1.25 2.72}
 
+    # Every hd cell carries hvtp across its whole width up to VPWR, so a cell
+    # without it leaves hvtp.1 and hvtp.2 notches against hd cells in the row
+    # above. Our cells draw an hvtp band of the minimum width along VPWR, and
+    # their pMOS gates stay 0.18 um below it.
+    variable hvtp_band_y    {2.34 2.72}
+    variable hvtp_gate_gap  0.18
+
     # no taps inside cells; the block places this cell in every column
     variable tap_cell       sky130_fd_sc_hd__tapvpwrvgnd_1
 

@@ -11,5 +11,5 @@ namespace eval ::cell {
     variable three_state   {}
     variable clocks        {}
     variable paired        sky130_fd_sc_hd__mux2_1
-    variable sites         9
+    variable sites         14
 }

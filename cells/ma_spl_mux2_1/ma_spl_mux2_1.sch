@@ -48,8 +48,8 @@ N -540 -20 -500 -20 {lab=VNB}
 C {lab_pin.sym} -500 -20 2 0 {name=l8 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -260 40 0 0 {name=Mpass0
 L=0.15
-W=0.42
-nf=1
+W=1.0
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,8 +69,8 @@ N -240 40 -200 40 {lab=VNB}
 C {lab_pin.sym} -200 40 2 0 {name=l12 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -60 40 0 0 {name=Mpass1
 L=0.15
-W=0.42
-nf=1
+W=1.0
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -130,9 +130,9 @@ N 320 -260 280 -260 {lab=N}
 C {lab_pin.sym} 280 -260 0 0 {name=l23 sig_type=std_logic lab=N}
 N 360 -260 400 -260 {lab=VPB}
 C {lab_pin.sym} 400 -260 2 0 {name=l24 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -20 0 0 {name=Min
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 -20 0 0 {name=Min
 L=0.15
-W=0.65
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,7 +141,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 N 360 -50 360 -80 {lab=NB}
 C {lab_pin.sym} 360 -80 3 0 {name=l25 sig_type=std_logic lab=NB}
@@ -153,7 +153,7 @@ N 360 -20 400 -20 {lab=VNB}
 C {lab_pin.sym} 400 -20 2 0 {name=l28 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -260 0 0 {name=Mop
 L=0.15
-W=1.00
+W=0.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
