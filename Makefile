@@ -20,7 +20,7 @@ BUILT_CDL := $(CELLS:%=build/cdl/%.cdl)
 BUILT_GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all cells views unit devices signoff test clean
+.PHONY: all cells views unit devices signoff crosscheck test clean
 
 all: cells views
 
@@ -55,6 +55,10 @@ devices: $(BUILT_CDL)
 signoff: cells
 	signoff run signoff/marrow.toml
 
+# trip point of the restore bench against a lone inverter of the same devices
+crosscheck: $(BUILT_CDL)
+	tclsh tools/trip_check.tcl build/cdl/ma_spl_mux2_1.cdl N NB build/signoff/marrow/spec/values.csv restore_mux2_trip tt_025C_1v80
+
 # run one stage and print its time
 stage = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
@@ -63,6 +67,7 @@ test:
 	$(call stage,cells)
 	$(call stage,devices)
 	$(call stage,signoff)
+	$(call stage,crosscheck)
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - A restore pMOS of 0.42/0.15 um beats a depth-2 pass chain driven by buf_1 at ss: the node settles at 0.93 V, above the trip point, and the cell sticks. Behind nand2_1 it is still at 1.6 V after 28 ns. Sign-off drives pins from ideal sources and passes.
      - high
      - The restore pMOS is 0.42 um wide with L = ``restore_length`` (0.5 um) from the template, and is never scaled with drive.
-     - ``tools/check_devices.tcl`` (restore L at least 0.5 um, tests in ``tests/test_devices.tcl``). The restore bench is pending (``mission:bench:restore``).
+     - ``tools/check_devices.tcl`` (restore L at least 0.5 um, tests in ``tests/test_devices.tcl``), and rows ``restore_mux2_margin`` and ``restore_mux2_fall`` of ``benches/restore``.
    * - O2
      - Arcs of diffusion inputs characterised behind buf_1 cannot agree with the arcs check, which drives the pin from an ideal ramp (A0 to X falling, 199 ps ideal against 164 ps behind buf_1 at tt).
      - high
@@ -40,8 +40,8 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - L1
      - At ss with buf_1 driving, the node's low level at depth 8 is 1.08 V with L = 0.5 um, so the cell sticks.
      - high
-     - A depth is accepted only if the node stays 0.2 V below the trip point at ss with the restore pMOS fully on. ma_spl_mux2_1 has depth 1. The restoring inverter of ma_spl_mux2_1 is nfet 0.65 um against pfet 0.42 um, which sets its trip point to 0.75 V at ss (one DC sweep on the schematic netlist).
-     - Pending (``mission:study:chain``, ``mission:bench:restore``).
+     - A depth is accepted only if the node stays 0.2 V below the trip point at every corner with the restore pMOS fully on. ma_spl_mux2_1 has depth 1. Its restoring inverter is nfet_01v8_lvt 1.5 um against pfet_01v8 0.42 um, which puts the trip point at 0.655 V at ss 100 C 1.6 V, and the node's low level behind nand2_1 is 0.091 V there.
+     - Row ``restore_mux2_margin`` (at least 0.2 V at every corner and at 1.60, 1.80 and 1.95 V, least 0.564 V in ``make test``), and ``tools/trip_check.tcl``, which compares the bench's trip point at tt with a DC sweep of a lone inverter of the same devices. The depth limit is pending (``mission:study:chain``).
    * - L2
      - Behind buf_1 the pin sees only 16 to 75 ps for any input ramp, so the ramp into buf_1 cannot be the table index. A0's charge over swing depends on state (0.36 fF deselected, 4.4 fF selected and falling).
      - high
@@ -85,8 +85,8 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - R1
      - The select arcs (S to X) are run with the data inputs held by ideal sources. With A0 low and S falling, the pass node discharges through A0's driver as well.
      - high
-     - Holds. The ``select_behind_buf1`` bench on the extracted ma_spl_mux2_1 measures S to X falling at 233 ps with A0 ideal and 254 ps with A0 held by buf_1 at tt (+8.9 %), and 348 ps against 388 ps at ss (+11.5 %). The characteriser must hold every static diffusion input through buf_1 (``doc/characterisation.rst``).
-     - Stretch row ``select_arc_behind_buf1`` of ``signoff/marrow.toml``, and ``mission:case:select_arc_behind_buf1``.
+     - Holds. The ``select_behind_buf1`` bench on the extracted 14-site ma_spl_mux2_1 measures S to X falling at 247 ps with A0 ideal and 282 ps with A0 held by buf_1 at tt (+14.3 %), and 368 ps against 433 ps at ss 100 C (+17.7 %). Held by nand2_1 the arc is 21.8 % and 27.6 % slower. The characteriser must hold every static diffusion input through buf_1 (``doc/characterisation.rst``).
+     - Stretch rows ``select_arc_behind_buf1`` and ``select_arc_behind_nand2``, ``mission:case:select_arc_behind_buf1`` and ``mission:case:select_arc_behind_nand2``.
    * - R2
      - The setup and hold search has no limit on CLK to Q, so it stops where the latch only just resolves and Q is late.
      - high
@@ -107,3 +107,38 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - high
      - The pass strip of ma_spl_mux2_1 starts at y = 0.37 um, so its lvtn keeps 0.19 um from the VGND edge. No hd cell draws lvtn, and hvtp of a neighbour lies outside the cell's lvtn in x, so lvtn.9 holds.
      - The abutment check of ``signoff run``.
+   * - R6
+     - Every hd cell carries hvtp from y = 1.25 to 2.72 um across its whole width, and ma_spl_mux2_1 carried none. Where an hd cell in the next row overlaps the cell's edge by less than 0.38 um, their hvtp meets corner to corner (hvtp.1 and hvtp.2 in the abutment check at 13 sites). The 9-site drawing had the same gap, which the sampled rows did not reach.
+     - high
+     - Every row cell draws an hvtp band from y = 2.34 to 2.72 um (``hvtp_band_y`` in the template), so the band is continuous along VPWR. pMOS gates stay 0.18 um below it, and ``layout::finish`` refuses a cell that breaks this, because no DRC deck here checks hvtp against gates. The output pMOS is 0.65 um wide to fit.
+     - The abutment check of ``signoff run``, and ``tests/test_layout.tcl``.
+   * - R7
+     - The first redraw folded the 1.5 um restoring pull-down into three 0.5 um fingers. Near threshold at ss -40 C an nfet_01v8_lvt of 0.5 um carries 0.99 uA/um against 2.14 uA/um at 1.5 um (Vgs 0.7 V, Vds 0.8 V, one operating-point deck), so the folded cell rose in 679 ps behind buf_1 at ss -40 C against 512 ps with the fingers merged in the same extraction.
+     - high
+     - The pull-down is drawn unfolded, with its gate along the strip. The pass devices stay two 0.5 um fingers each, because unfolded they would cost about three more sites. With them merged as well, the same extraction rises in 453 ps.
+     - Rows ``restore_mux2_rise`` and ``restore_mux2_rise_mismatch``.
+   * - W1
+     - A1 to X through buf_1, 5 fF, ss 100 C. The pass node reaches about 0.83 V fast and then creeps, the restoring inverter (nfet_01v8 0.65 um against pfet_01v8 0.42 um) trips at 0.75 V, and X rises in 685 ps against mux2_1's 248 ps.
+     - high
+     - The restoring pull-down is nfet_01v8_lvt 1.5 um in one piece, and the pass devices are nfet_01v8_lvt 1.0 um. In the ``pair_mux2`` deck the rise went from 667 to 244 ps at ss 100 C (mux2_1 260 ps).
+     - Rows ``restore_mux2_trip`` (at most 0.8 V) and ``restore_mux2_rise`` (at most 811 ps, every corner).
+   * - W2
+     - The 1.0 um lvt pull-down design rises in 392 ps at ss 100 C but 824 ps at ss -40 C and 1354 ps at fs -40 C, so a Liberty file at ss 100 C alone understates the worst rise.
+     - high
+     - ss_n40C_1v60 joins the locked corners and has its Liberty path in ``signoff/marrow.toml``. With the sizes of W1 the ``pair_mux2`` deck gives an A1 to X rise of 476 ps at ss -40 C (was 1982 ps, mux2_1 271 ps).
+     - Every bench and row runs at ss_n40C_1v60. The Liberty file of that corner is pending with the characteriser.
+   * - W3
+     - Mismatch spreads the cold rise by 11 to 33 % of the mean.
+     - high
+     - Row ``restore_mux2_rise_mismatch`` holds every one of 30 mismatch samples at ss_n40C_1v60 to 811 ps. ``make test`` gives 405 to 626 ps, sigma 56 ps.
+     - Row ``restore_mux2_rise_mismatch``.
+   * - W4
+     - The fight margin is smallest at fs, hot, at high VDD.
+     - medium
+     - Row ``restore_mux2_margin`` holds the margin at every locked corner at 1.60, 1.80 and 1.95 V. fs is no locked corner, so the ``restore_mux2_level`` deck was run once by hand with the fs models at 100 C and 1.95 V: trip point 0.778 V, low level 0.175 V, margin 0.603 V.
+     - Row ``restore_mux2_margin``. fs is covered only by that one run.
+   * - R8
+     - At fs -40 C, which is no locked corner, the resized ma_spl_mux2_1 rises in 608 ps behind nand2_1 against 204 ps for mux2_1, and its slowest arc (S to X rising, 688 ps) is 1.80 times mux2_1's slowest. sf and fs at 100 C and sf at -40 C stay below mux2_1 (ratios 0.64 to 0.94). These come from the ``restore_mux2_edge`` and ``pair_mux2`` decks run by hand with the sf and fs models.
+     - medium
+     - None yet. The specification names no cross corner, so no row holds it.
+     - ``mission:case:cold_cross_corner`` in ``signoff/pending``.

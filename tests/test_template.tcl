@@ -6,25 +6,13 @@ set measure_script [file join $root template measure_inv1.tcl]
 set template_file [file join $root template sky130_hd.tcl]
 set case_writer [file join $root tests cases template write_cases.tcl]
 set kit_gds {sky130A libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds}
+source [file join $root tests child.tcl]
 set passed 0
 set failed 0
 
 proc say {text} {
     puts "test_template: $text"
     flush stdout
-}
-
-# Run a Tcl script in a child tclsh; returns its exit code and its combined output.
-proc run {args} {
-    set status [catch {exec [info nameofexecutable] {*}$args 2>@1} output options]
-    if {!$status} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] eq "CHILDSTATUS"} {
-        return [list [lindex $code 2] $output]
-    }
-    return [list "not run ($code)" $output]
 }
 
 # Run the measurement with PDK_ROOT set to a kit root, or unset when the root is empty.

@@ -1,0 +1,232 @@
+#!/usr/bin/env tclsh
+# Trip point against a lone inverter
+
+namespace eval trip {
+    variable tolerance 0.01
+    variable corners {
+        tt_025C_1v80 {tt 1.8 25}
+        ss_100C_1v60 {ss 1.6 100}
+        ss_n40C_1v60 {ss 1.6 -40}
+    }
+}
+
+# A plain number; with units, a plain number is in um and a suffix scales it.
+proc trip::number {text {units 0}} {
+    set suffixes {u 0 n -3 p -6 f -9}
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    if {$units && [regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([unpf])$} $text -> mantissa suffix]
+            && [string is double -strict $mantissa]} {
+        return [expr {$mantissa * pow(10, [dict get $suffixes [string tolower $suffix]])}]
+    }
+    error "not a number: $text"
+}
+
+# Find the restoring inverter of a cell in its CDL: the one pfet and the one
+# nfet whose gate is the pass node and whose drain or source is its output.
+proc trip::inverter_devices {path node output} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set statements {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $statements]} {
+                error "$path: continuation line with nothing to continue"
+            }
+            lset statements end "[lindex $statements end] [string range $line 1 end]"
+            continue
+        }
+        lappend statements $line
+    }
+
+    set found {pfet {} nfet {}}
+    foreach statement $statements {
+        if {![string match -nocase x* $statement]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $statement]
+        if {[llength $fields] < 6} {
+            error "$path: device line too short: $statement"
+        }
+        lassign $fields name drain gate source body model
+        if {![string equal -nocase $gate $node]} {
+            continue
+        }
+        if {![string equal -nocase $drain $output] && ![string equal -nocase $source $output]} {
+            continue
+        }
+        set parameters {}
+        foreach field [lrange $fields 6 end] {
+            if {![regexp {^([A-Za-z]+)=(.+)$} $field -> key value]} {
+                error "$path: $name: cannot read parameter $field"
+            }
+            dict set parameters [string tolower $key] $value
+        }
+        foreach key {w l} {
+            if {![dict exists $parameters $key]} {
+                error "$path: $name has no [string toupper $key]"
+            }
+            dict set parameters $key [number [dict get $parameters $key] 1]
+        }
+        set fingers [expr {[dict exists $parameters nf] ? [number [dict get $parameters nf]] : 1}]
+        set multiplier [expr {[dict exists $parameters m] ? [number [dict get $parameters m]] : 1}]
+        if {[string match *pfet* $model]} {
+            set kind pfet
+        } elseif {[string match *nfet* $model]} {
+            set kind nfet
+        } else {
+            error "$path: $name: $model is neither pfet nor nfet"
+        }
+        dict lappend found $kind [list $name $model [dict get $parameters w] [dict get $parameters l] $fingers $multiplier]
+    }
+    foreach kind {pfet nfet} {
+        set count [llength [dict get $found $kind]]
+        if {$count != 1} {
+            error "$path: $count ${kind}s from $node to $output, expected one"
+        }
+    }
+    return [list [lindex [dict get $found pfet] 0] [lindex [dict get $found nfet] 0]]
+}
+
+# write the DC deck of the lone inverter
+proc trip::deck {devices process vdd temp models} {
+    lassign $devices pfet nfet
+    set lines [list "* lone restoring inverter, DC transfer"]
+    lappend lines ".lib $models $process"
+    lappend lines ".temp $temp"
+    lappend lines "vdd vpwr 0 $vdd"
+    lappend lines "vin in 0 0"
+    foreach device [list $pfet $nfet] rail {vpwr 0} {
+        lassign $device name model width length fingers multiplier
+        lappend lines "x$name out in $rail $rail $model w=$width l=$length nf=$fingers m=$multiplier"
+    }
+    lappend lines ".dc vin 0 $vdd 1m"
+    lappend lines ".meas dc trip_v find v(in) when v(out)=v(in)"
+    lappend lines ".end"
+    return [join $lines \n]\n
+}
+
+# read trip_v from ngspice's output; any error line or a failed measure stops
+proc trip::parse_ngspice {output} {
+    set value ""
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error\b} $line] || [regexp -nocase {\merror:} $line]} {
+            error "ngspice: $line"
+        }
+        if {[regexp {^\s*trip_v\s*=\s*(\S+)} $line -> text]} {
+            if {$value ne ""} {
+                error "ngspice printed trip_v twice"
+            }
+            if {[catch {number $text} value]} {
+                error "ngspice: trip_v is $text"
+            }
+        }
+    }
+    if {$value eq ""} {
+        error "ngspice printed no trip_v"
+    }
+    return $value
+}
+
+# read one figure from sign-off's spec/values.csv
+proc trip::read_value {path row where} {
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header [lindex $lines 0]"
+    }
+    set value ""
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path: cannot read line: $line"
+        }
+        lassign $fields name place text unit
+        if {$name ne $row || $place ne $where} {
+            continue
+        }
+        if {$value ne ""} {
+            error "$path: $row at $where appears twice"
+        }
+        if {$unit ne "V" || ![string is double -strict $text]} {
+            error "$path: $row at $where is not a voltage: $text $unit"
+        }
+        set value $text
+    }
+    if {$value eq ""} {
+        error "$path: no $row at $where"
+    }
+    return $value
+}
+
+# pass when both trip points agree within the tolerance
+proc trip::agree {bench lone tolerance} {
+    return [expr {abs($bench - $lone) <= $tolerance}]
+}
+
+proc trip::main {arguments} {
+    variable tolerance
+    variable corners
+    if {[llength $arguments] != 6} {
+        puts stderr "usage: trip_check.tcl CDL NODE OUTPUT VALUES_CSV ROW CORNER"
+        return 2
+    }
+    lassign $arguments cdl node output values row corner
+    if {![dict exists $corners $corner]} {
+        puts stderr "trip_check: unknown corner $corner"
+        return 2
+    }
+    lassign [dict get $corners $corner] process vdd temp
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    set models [file join $pdk_root $pdk libs.tech combined sky130.lib.spice]
+
+    if {[catch {
+        if {![file exists $models]} {
+            error "no models at $models"
+        }
+        set devices [inverter_devices $cdl $node $output]
+        puts "trip_check: inverter [lindex $devices 0 0] and [lindex $devices 1 0] from $cdl"
+        set bench [read_value $values $row "$corner vdd=[format %g $vdd]"]
+
+        # simulate the lone inverter in a folder of its own
+        set folder [file join build trip_check]
+        file mkdir $folder
+        set deck [file join $folder lone_inverter.sp]
+        set channel [open $deck w]
+        puts -nonewline $channel [deck $devices $process $vdd $temp $models]
+        close $channel
+        puts "trip_check: ngspice on $deck at $corner"
+        if {[catch {exec ngspice -b $deck 2>@1} result options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] eq "CHILDSTATUS"} {
+                error "ngspice exited with [lindex $code 2]"
+            }
+        }
+        set lone [parse_ngspice $result]
+    } message]} {
+        puts stderr "trip_check: error: $message"
+        return 2
+    }
+
+    set difference [expr {($bench - $lone) * 1000}]
+    puts [format "trip_check: %s at %s: bench %.4f V, lone inverter %.4f V, difference %+.1f mV (limit %.0f mV)" \
+        $row $corner $bench $lone $difference [expr {$tolerance * 1000}]]
+    if {![agree $bench $lone $tolerance]} {
+        puts "trip_check: FAIL"
+        return 1
+    }
+    puts "trip_check: pass"
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [trip::main $argv]
+}

@@ -2,15 +2,31 @@
 
 marrow-slice is a SKY130 standard-cell library in single-rail pass-transistor logic (SPL), and the 8-bit registered carry-select adder slice that is tiled from it. Every cell is drawn on the sky130_fd_sc_hd row (2.72 um high, site unithd), so it can be placed beside hd cells in either orientation and routed by OpenROAD.
 
-An SPL cell contains an nMOS pass network mapped from the binary decision diagram of its function, a restoring inverter on the network's output node, and a long-channel restore pMOS from VPWR back to that node. The restore pMOS is 0.42 um wide and 0.5 um long, so that every pass chain can pull the node low against it. Pass devices that pass a high are nfet_01v8_lvt, and every pull-up is pfet_01v8.
+An SPL cell contains an nMOS pass network mapped from the binary decision diagram of its function, a restoring inverter on the network's output node, and a long-channel restore pMOS from VPWR back to that node. The restore pMOS is 0.42 um wide and 0.5 um long, so that every pass chain can pull the node low against it. Pass devices that pass a high are nfet_01v8_lvt, and every pull-up is pfet_01v8. The restoring inverter's pull-down is a wide nfet_01v8_lvt, drawn in one piece, so that it trips low and the rise does not wait on the creeping pass node. Every cell labels its pass node N.
+
+Every cell draws an hvtp band along VPWR (y = 2.34 to 2.72 um), because every hd cell carries hvtp there and a gap would leave hvtp notches against hd cells in the next row. pMOS gates stay 0.18 um below the band, and the layout procedures refuse a cell that breaks this.
 
 ## Cells
 
 | cell | function | paired hd cell | sites | area um2 (hd) | devices (hd) | state |
 |---|---|---|---|---|---|---|
-| ma_spl_mux2_1 | X = S ? A1 : A0 | mux2_1 | 9 | 11.26 (11.26) | 9 (12) | drawn, LVS and DRC clean, not characterised |
+| ma_spl_mux2_1 | X = S ? A1 : A0 | mux2_1 | 14 | 17.52 (11.26) | 9, 11 drawn (12) | drawn, LVS and DRC clean, restore benches pass, not characterised |
+
+ma_spl_mux2_1 has two nfet_01v8_lvt fingers of 0.5 um in each pass device, an nfet_01v8_lvt pull-down of 1.5 um against a pfet_01v8 of 0.42 um in the restoring inverter, and an output inverter of 0.65 um each.
 
 The other cells, the adder slice and the studies are listed in `signoff/pending` until they are built.
+
+### ma_spl_mux2_1 at the locked corners
+
+These figures come from `make test` on the extracted cell (`spec/values.csv` of the sign-off run, and the run logs of the `pair_mux2` bench). The trip point and low level are at the corner's own VDD, and the margin is the least of 1.60, 1.80 and 1.95 V. The rise and fall are A1 to X with A1 driven by nand2_1 and 5 fF on X, beside sky130_fd_sc_hd__mux2_1 driven the same way in the same deck.
+
+| corner | trip point (V) | low level (V) | least margin (V) | rise / fall (ps) | mux2_1 rise / fall (ps) | slowest arc over mux2_1's |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.681 | 0.087 | 0.575 | 114 / 230 | 155 / 285 | 0.81 |
+| ss_100C_1v60 | 0.655 | 0.091 | 0.564 | 266 / 376 | 259 / 501 | 0.73 |
+| ss_n40C_1v60 | 0.649 | 0.043 | 0.605 | 512 / 373 | 268 / 563 | 0.96 |
+
+Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 405 to 626 ps (sigma 56 ps), against the 811 ps bound of row `restore_mux2_rise_mismatch`. Rises are slowest cold, and at the fs -40 C cross corner, which the specification does not name, the rise is 608 ps against mux2_1's 204 ps (see `doc/design_review.rst`, R8).
 
 ## Setting up and building
 
@@ -21,7 +37,7 @@ Two commands do all the work on a fresh machine:
 | command | what it does |
 |---|---|
 | `make` | builds every view from source into `build/`, then copies the CDL and LEF over the committed ones in `cdl/` and `lef/` |
-| `make test` | runs the unit tests, rebuilds every view into `build/`, checks the devices of every netlist, and runs `signoff run signoff/marrow.toml` |
+| `make test` | runs the unit tests, rebuilds every view into `build/`, checks the devices of every netlist, runs `signoff run signoff/marrow.toml`, and compares the restore bench's trip point with a lone inverter (`make crosscheck`) |
 
 `make test` never writes the committed views, so sign-off compares them with the rebuilt ones. After you change a schematic or a layout, run `make` and commit the views it updates.
 
@@ -37,7 +53,7 @@ Sign-off is `signoff run signoff/marrow.toml`. Its last line gives the verdict, 
 | `layout/` | Magic Tcl procedures (`procs.tcl`), one drawing script per cell, and the build driver |
 | `template/` | the row template, and the script that measures it again on sky130_fd_sc_hd__inv_1 |
 | `cdl/`, `lef/` | generated netlists and abstracts, committed |
-| `tools/` | the device check of every CDL netlist |
-| `benches/` | ngspice decks that sign-off runs at every corner |
+| `tools/` | the device check of every CDL netlist, and the trip point check |
+| `benches/` | ngspice decks that sign-off runs at every corner: `restore/` (trip point, fight level, rise and fall behind nand2_1), `pair/` (each cell beside its paired hd cell, every pin behind buf_1) and the select arc behind a held input |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review table and the characterisation rules |
