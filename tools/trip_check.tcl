@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Trip point against a lone inverter
 
+source [file join [file dirname [file normalize [info script]]] cdl.tcl]
+
 namespace eval trip {
     variable tolerance 0.01
     variable corners {
@@ -10,47 +12,16 @@ namespace eval trip {
     }
 }
 
-# A plain number; with units, a plain number is in um and a suffix scales it.
-proc trip::number {text {units 0}} {
-    set suffixes {u 0 n -3 p -6 f -9}
-    if {[string is double -strict $text]} {
-        return [expr {double($text)}]
-    }
-    if {$units && [regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([unpf])$} $text -> mantissa suffix]
-            && [string is double -strict $mantissa]} {
-        return [expr {$mantissa * pow(10, [dict get $suffixes [string tolower $suffix]])}]
-    }
-    error "not a number: $text"
-}
-
 # Find the restoring inverter of a cell in its CDL: the one pfet and the one
 # nfet whose gate is the pass node and whose drain or source is its output.
 proc trip::inverter_devices {path node output} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set statements {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $statements]} {
-                error "$path: continuation line with nothing to continue"
-            }
-            lset statements end "[lindex $statements end] [string range $line 1 end]"
-            continue
-        }
-        lappend statements $line
-    }
-
     set found {pfet {} nfet {}}
-    foreach statement $statements {
+    foreach entry [read_statements $path] {
+        set statement [lindex $entry 1]
         if {![string match -nocase x* $statement]} {
             continue
         }
-        set fields [regexp -all -inline {\S+} $statement]
+        set fields [split_fields $statement]
         if {[llength $fields] < 6} {
             error "$path: device line too short: $statement"
         }
@@ -72,10 +43,10 @@ proc trip::inverter_devices {path node output} {
             if {![dict exists $parameters $key]} {
                 error "$path: $name has no [string toupper $key]"
             }
-            dict set parameters $key [number [dict get $parameters $key] 1]
+            dict set parameters $key [evaluate [dict get $parameters $key] 1]
         }
-        set fingers [expr {[dict exists $parameters nf] ? [number [dict get $parameters nf]] : 1}]
-        set multiplier [expr {[dict exists $parameters m] ? [number [dict get $parameters m]] : 1}]
+        set fingers [expr {[dict exists $parameters nf] ? [evaluate [dict get $parameters nf] 0] : 1}]
+        set multiplier [expr {[dict exists $parameters m] ? [evaluate [dict get $parameters m] 0] : 1}]
         if {[string match *pfet* $model]} {
             set kind pfet
         } elseif {[string match *nfet* $model]} {
@@ -123,9 +94,10 @@ proc trip::parse_ngspice {output} {
             if {$value ne ""} {
                 error "ngspice printed trip_v twice"
             }
-            if {[catch {number $text} value]} {
+            if {![string is double -strict $text]} {
                 error "ngspice: trip_v is $text"
             }
+            set value [expr {double($text)}]
         }
     }
     if {$value eq ""} {
