@@ -8,6 +8,9 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 
 CELLS := ma_spl_mux2_1
+CORNERS := tt_025C_1v80 ss_100C_1v60 ss_n40C_1v60
+DRIVER := sky130_fd_sc_hd__buf_1
+JOBS ?= $(shell nproc)
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -19,10 +22,16 @@ LAYOUT_COMMON := layout/procs.tcl layout/build.tcl template/sky130_hd.tcl
 BUILT_CDL := $(CELLS:%=build/cdl/%.cdl)
 BUILT_GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice) build/extracted/$(DRIVER).spice
+FRAGMENTS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),build/char/$(cell)/$(corner)/$(cell).lib))
+BUILT_LIB := $(CORNERS:%=build/lib/marrow__%.lib)
+BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
+BUILT_DATASHEETS := $(CELLS:%=build/doc/datasheets/%.md) $(CELLS:%=build/doc/datasheets/%.svg)
+CHAR_SOURCES := $(wildcard char/*.tcl) $(CELLS:%=cells/%/cell.tcl) signoff/marrow.limits.toml
 
-.PHONY: all cells views unit devices signoff crosscheck test clean
+.PHONY: all cells extract lib capacitance views unit devices signoff crosscheck test clean
 
-all: cells views
+all: cells lib views
 
 cells: $(BUILT_CDL) $(BUILT_GDS)
 
@@ -40,11 +49,45 @@ build/gds/%.gds build/lef/%.lef: layout/%.tcl $(LAYOUT_COMMON)
 
 build/lef/%.lef: build/gds/%.gds
 
+# netlists with parasitics, as sign-off simulates them
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/marrow.toml $*
+
+build/extracted/$(DRIVER).spice:
+	signoff extract signoff/marrow.toml $(DRIVER)
+
+# characterise every cell at every corner, one ngspice process each
+build/char/stamp: $(EXTRACTED) $(CHAR_SOURCES)
+	tclsh char/char.tcl --jobs $(JOBS) $(CELLS)
+	touch $@
+
+$(FRAGMENTS): build/char/stamp
+
+# measure one pin's capacitance again: make capacitance CELL=ma_spl_mux2_1 PIN=S
+capacitance: $(EXTRACTED)
+	tclsh char/char.tcl --jobs $(JOBS) --capacitance $(PIN) $(CELL)
+
+build/lib/marrow__%.lib: $$(foreach cell,$$(CELLS),build/char/$$(cell)/$$*/$$(cell).lib) char/assemble.tcl
+	tclsh char/assemble.tcl $* $@ $(CELLS)
+
+build/verilog/%.v: $(BUILT_LIB) char/verilog.tcl
+	tclsh char/verilog.tcl $* $@
+
+build/doc/datasheets/%.md build/doc/datasheets/%.svg: $(BUILT_LIB) build/gds/%.gds char/datasheet.tcl char/picture.py
+	tclsh char/datasheet.tcl $* build/doc/datasheets
+
+lib: $(BUILT_LIB) $(BUILT_VERILOG) $(BUILT_DATASHEETS)
+
 # copy rebuilt views over the committed ones
-views: cells
-	@mkdir -p cdl lef
+views: cells lib
+	@mkdir -p cdl lef lib verilog doc/datasheets
 	cp $(BUILT_CDL) cdl/
 	cp $(BUILT_LEF) lef/
+	cp $(BUILT_LIB) lib/
+	cp $(BUILT_VERILOG) verilog/
+	cp $(BUILT_DATASHEETS) doc/datasheets/
 
 unit:
 	tclsh tests/run.tcl
@@ -52,7 +95,7 @@ unit:
 devices: $(BUILT_CDL)
 	tclsh tools/check_devices.tcl $(BUILT_CDL)
 
-signoff: cells
+signoff: cells lib
 	signoff run signoff/marrow.toml
 
 # trip point of the restore bench against a lone inverter of the same devices
@@ -66,6 +109,7 @@ test:
 	$(call stage,unit)
 	$(call stage,cells)
 	$(call stage,devices)
+	$(call stage,lib)
 	$(call stage,signoff)
 	$(call stage,crosscheck)
 

@@ -1,21 +1,63 @@
-Characterisation rules
-======================
+Characterisation
+================
 
-The characteriser is not built yet. These are the rules it must follow, with the review case that sets each one (see ``doc/design_review.rst``).
+``make lib`` characterises every cell at the three locked corners with ``char/char.tcl``, then assembles ``build/lib/marrow__CORNER.lib``, writes the Verilog models into ``build/verilog`` and the datasheets into ``build/doc/datasheets``. ``make`` copies them over the committed views in ``lib/``, ``verilog/`` and ``doc/datasheets/``, and sign-off compares the two. The corners are read from ``signoff/marrow.limits.toml``.
+
+The characteriser simulates the netlist that ``signoff extract`` writes into ``build/extracted``, with the kit's combined device models, so that it sees exactly what the arcs check simulates. It runs one ngspice process per cell and corner, with one thread, and no more processes than ``JOBS`` (default: the number of cores). Each process steps through every run with ``alterparam`` and ``reset``, and the driver reads back only the lines that the measures print. The driver prints its planned count of transients first, then its progress.
+
+Tables and thresholds
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Delay threshold
+     - 50 % of VDD on input and output
+   * - Transition thresholds
+     - 20 % and 80 %, derate 1
+   * - Input transition, gate inputs (ns)
+     - 0.01, 0.04, 0.15, 0.5, 1.5
+   * - Input transition, diffusion inputs (ns)
+     - 0.06, 0.12, 0.3, 0.7, 1.5 (the pin's own transition behind buf_1)
+   * - Output load (pF)
+     - 0.0005, 0.002, 0.006, 0.018, 0.05 (``max_capacitance`` 0.05)
+   * - Capacitance and input energy
+     - an ideal ramp of 50 ps on the pin, 0.5 fF on the output
+   * - Side states
+     - every one is simulated, and the slowest delay, transition and energy are kept
+
+Each run has one input edge. Its window is the ramp plus a settling time by load index, 1.5 times the slowest delay plus transition of ma_spl_mux2_1 at ss_n40C_1v60. The driver fails on any ngspice error line, a failed, missing or non-numeric measure, a net capacitance search that lands more than 1 % from its target, and an output that is more than 5 % of VDD from its rail at the edge or at the window's end. A window that ends before the last crossing fails in the last of these.
+
+Liberty contents
+----------------
+
+Every cell carries a footprint of its own (``ma_spl_mux2`` for ``ma_spl_mux2_1``), because the sky130hd flow swaps cells that share a kit footprint. Leakage is given for every input vector, as the power from all sources with the inputs held by ideal sources, and the cell's figure is their mean. Internal energy of an output is the supply energy of the edge less leakage over the window, and less the load's C times VDD squared on a rising output. Input energy is taken with the output quiet. Rise and fall capacitance of a pin is the charge over swing from an ideal ramp, the largest over every state of the other inputs.
 
 Diffusion inputs
 ----------------
 
-A diffusion input is any input pin that connects to a source or drain, including the drain of a restore pMOS. In ma_spl_mux2_1 these are A0 and A1, and in ma_sphl_ebuf_1 it is A (R4). Every arc that involves such a pin is characterised with sky130_fd_sc_hd__buf_1 driving it, and the Liberty comment of the pin says so. Index 1 is the pin's own 20 % to 80 % transition, reached with a net capacitance added at the pin, and the delay is taken from the pin's 50 % point (L2).
+A diffusion input is any input pin that connects to a source or drain, including the drain of a restore pMOS. In ma_spl_mux2_1 these are A0 and A1, and in ma_sphl_ebuf_1 it is A (R4). Every arc that involves such a pin is characterised with sky130_fd_sc_hd__buf_1 driving it, and the Liberty comment of the pin says so. Index 1 is the pin's own 20 % to 80 % transition, reached with a net capacitance added at the pin, and the delay is taken from the pin's 50 % point (L2). The capacitance is found once per corner, pin, edge and index value with the pin deselected, by two fitting runs at 0 and 100 fF and two Newton steps.
 
-Every diffusion input that stays static during an arc is held through buf_1 as well, because the pass node charges and discharges through its driver (R1). On the extracted ma_spl_mux2_1 (14 sites), S to X falling is 14.3 % slower at tt, 17.7 % at ss 100 C and 11.5 % at ss -40 C when A0 is held low by buf_1 than when it is held by an ideal source, and 21.8 %, 27.6 % and 17.9 % slower when nand2_1 holds it (``select_behind_buf1`` bench in ``make test``). The tables cover drivers as strong as buf_1 only. Such arcs then differ from the arcs check, which holds static pins with ideal sources, so they stand on a pending row that starts with 'tool:', and benches/diffusion re-simulates them behind buf_1.
+Every diffusion input that stays static during an arc is held through buf_1 as well, because the pass node charges and discharges through its driver (R1). The tables therefore cover drivers at least as strong as buf_1. The arcs check drives the switching pin from an ideal ramp and holds static pins with ideal sources, so these arcs stand on pending rows that start with 'tool:', and ``benches/diffusion`` re-simulates them behind buf_1 at a grid point and halfway to the next point, within 5 % or 2 ps (row ``diffusion_mux2_arcs``).
+
+For capacitance, ``signoff run --only arcs`` drives the pin from an ideal straight ramp of 50 ps (20 % to 80 %) with 0.5 fF on X, in every state in which the pin moves, selected and deselected, and accepts a figure within a factor of 1.35 of that range. At tt it measured 0.60 to 7.84 fF for A0, so the selected-state figure of 7.84 fF lies at the top of the range.
+
+The selected pin loads buf_1 more than the deselected pin that set the net capacitance. At the smallest index (60 ps) the selected pin's own transition in the arc runs is 106 to 137 ps, and at 1.5 ns it is up to 9 % above the index (C1 in ``doc/design_review.rst``).
+
+Capacitance of one pin
+----------------------
+
+``make capacitance CELL=ma_spl_mux2_1 PIN=S`` measures one pin's capacitance again at every corner, in one short ngspice process each, and rewrites the cell's fragments. The next ``make lib`` reassembles the library files from them.
 
 Constraints
 -----------
 
-A setup, hold, recovery or removal step passes only if the right value is captured and CLK to Q is at most 10 % above its value with data that settled early (R2). The bracket is -2.5 to +2.5 ns, both ends are simulated first, and the search fails unless one end passes and the other fails (L5).
+No cell with a constraint is built yet. A setup, hold, recovery or removal step passes only if the right value is captured and CLK to Q is at most 10 % above its value with data that settled early (R2). The bracket is -2.5 to +2.5 ns, both ends are simulated first, and the search fails unless one end passes and the other fails (L5).
 
 Three-state outputs
 -------------------
 
-The capacitance of a three-state pin is measured with the driver off, in both internal states, and the larger is written (L3). Each enable arc of ma_sphl_ebuf_1 starts with an enabled phase at the opposite A, then disables the buffer and changes A, and the slower delay is written. The pulse on Z at re-enable is bounded by a bench (R3).
+No three-state cell is built yet. The capacitance of a three-state pin is measured with the driver off, in both internal states, and the larger is written (L3). Each enable arc of ma_sphl_ebuf_1 starts with an enabled phase at the opposite A, then disables the buffer and changes A, and the slower delay is written. The pulse on Z at re-enable is bounded by a bench (R3).

@@ -21,7 +21,7 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - Arcs of diffusion inputs characterised behind buf_1 cannot agree with the arcs check, which drives the pin from an ideal ramp (A0 to X falling, 199 ps ideal against 164 ps behind buf_1 at tt).
      - high
      - Superseded by L2. Those arcs go on a pending row starting with 'tool:' and benches/diffusion stands in.
-     - Pending with the characteriser (``mission:views:characteriser``, ``mission:bench:diffusion``).
+     - Three 'tool:' rows ``marrow:arcs:ma_spl_mux2_1/*/delay/A0-X/*`` (and A1-X, S-X) in ``signoff/pending``, and row ``diffusion_mux2_arcs`` of ``benches/diffusion``.
    * - O3
      - A single gated inverter makes ma_sphl_ebuf_1 inverting (Z = !A).
      - high
@@ -45,8 +45,8 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - L2
      - Behind buf_1 the pin sees only 16 to 75 ps for any input ramp, so the ramp into buf_1 cannot be the table index. A0's charge over swing depends on state (0.36 fF deselected, 4.4 fF selected and falling).
      - high
-     - Index 1 is the pin's own transition, reached with an added net capacitance. Capacitance is written for the selected state.
-     - Pending with the characteriser (``mission:views:characteriser``).
+     - Index 1 is the pin's own transition, reached with an added net capacitance. Capacitance is written for the selected state. The arcs check takes charge over swing from an ideal 50 ps ramp in every state in which the pin moves (0.60 to 7.84 fF for A0 at tt), so the selected-state figure of 7.84 fF passes it.
+     - The search's 1 % limit in ``tests/test_char.tcl``, row ``diffusion_mux2_arcs``, and the capacitance items of the arcs check.
    * - L3
      - The holder's pin has no driver-off state, and the ebuf capacitance fault gives -25 fF with Z held high, which would crash a characteriser instead of failing the arcs check.
      - high
@@ -56,7 +56,7 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - An nfet_01v8 passes only 0.92 V at ss, so rises creep and a measure window sized at tt can end before the crossing.
      - medium
      - Pass devices that pass a high are nfet_01v8_lvt (both pass devices of ma_spl_mux2_1), the trip point is set low, and the characteriser fails on a missing measure.
-     - LVS of ma_spl_mux2_1 (device kinds), ``tools/check_devices.tcl``. The characteriser's own tests are pending.
+     - LVS of ma_spl_mux2_1 (device kinds), ``tools/check_devices.tcl``, and ``tests/test_char.tcl`` (error line, failed, missing and non-numeric measures, an output 5.1 % from its rail at either end of the window).
    * - L5
      - Setup and hold of dfxtp_1 span -1.6 to +2.0 ns at ss, so a bracket starting at zero returns its own end.
      - medium
@@ -65,13 +65,13 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - B1
      - Characterisation at 7 by 7 with one deck per arc takes about 45 minutes on 2 cores.
      - high
-     - One ngspice process per cell and corner, 5 by 5 tables, and a unit test on the planned run count.
-     - Pending with the characteriser.
+     - One ngspice process per cell and corner, 5 by 5 tables, and a unit test on the planned run count. ma_spl_mux2_1 plans 432 transients a corner, 1296 in all, against 5200 for the library; ``make lib`` took 182 s with three processes here.
+     - ``tests/test_char.tcl`` (the budget reached passes, one past fails, and the library's plan is within it).
    * - B2
      - The ebuf capacitance fault would characterise the whole library again inside the sign-off run.
      - high
-     - Liberty fragments per cell and corner, and pin capacitance as its own make step.
-     - Pending with the characteriser.
+     - Liberty fragments per cell and corner under ``build/char``, and ``make capacitance CELL=... PIN=...``, which measures one pin again in one short process per corner.
+     - The ebuf fault itself is pending (``mission:fault:ebuf_cap_driver_on``).
    * - B3
      - A 16-stage chain with 8 loads at ss needs more than a 200 ns window.
      - medium
@@ -86,7 +86,7 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - The select arcs (S to X) are run with the data inputs held by ideal sources. With A0 low and S falling, the pass node discharges through A0's driver as well.
      - high
      - Holds. The ``select_behind_buf1`` bench on the extracted 14-site ma_spl_mux2_1 measures S to X falling at 247 ps with A0 ideal and 282 ps with A0 held by buf_1 at tt (+14.3 %), and 368 ps against 433 ps at ss 100 C (+17.7 %). Held by nand2_1 the arc is 21.8 % and 27.6 % slower. The characteriser must hold every static diffusion input through buf_1 (``doc/characterisation.rst``).
-     - Stretch rows ``select_arc_behind_buf1`` and ``select_arc_behind_nand2``, ``mission:case:select_arc_behind_buf1`` and ``mission:case:select_arc_behind_nand2``.
+     - The characteriser holds A0 and A1 through buf_1 in the S arcs, and row ``diffusion_mux2_arcs`` re-simulates them. Stretch rows ``select_arc_behind_buf1`` and ``select_arc_behind_nand2``, and ``mission:case:select_arc_behind_nand2`` for drivers weaker than buf_1.
    * - R2
      - The setup and hold search has no limit on CLK to Q, so it stops where the latch only just resolves and Q is late.
      - high
@@ -142,3 +142,18 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - medium
      - None yet. The specification names no cross corner, so no row holds it.
      - ``mission:case:cold_cross_corner`` in ``signoff/pending``.
+   * - C1
+     - The net capacitance of a diffusion input is set with the pin deselected, but in the arc runs the pin is selected and also carries the pass node and the restore pMOS's fight. At the smallest index (60 ps) its own transition behind buf_1 is 106 to 137 ps, and at 1.5 ns it is 1 to 9 % above the index (``make lib``, all three corners).
+     - medium
+     - None. The index follows L2, and the datasheet and the pin's Liberty comment state it. A driver in a block sees the selected-state capacitance, so its own transition is the slower one.
+     - Row ``diffusion_mux2_arcs``, which sets its net capacitance the same way.
+   * - C2
+     - S to X rising at tt, halfway between the transition points 0.15 and 0.5 ns and the loads 6 and 18 fF, is 397.8 ps in the table against 379.2 ps in ngspice, 4.9 % and 0.98 of the allowed miss (``signoff sim signoff/marrow.toml diffusion_mux2 --corner tt_025C_1v80``). The ss corners reach 0.41 at most.
+     - medium
+     - None yet. A sixth transition point would add a fifth of the runs; it is the first change to make if a redraw moves this arc.
+     - Row ``diffusion_mux2_arcs``.
+   * - C3
+     - At 150 ps and 6 fF, ma_spl_mux2_1 takes 38 to 54 fJ for a rise and a fall of X at tt, against 20 to 22 fJ for mux2_1 in the kit's Liberty, because the pass node fights the restore pMOS and the devices are larger.
+     - low
+     - None. The datasheet gives both.
+     - ``doc/datasheets/ma_spl_mux2_1.md`` and the energy items of the arcs check.

@@ -22,4 +22,5 @@ vrestore0 xfight0.nb 0 0
 .meas dc low_a0_v find v(xfight0.n) at=0
 .meas dc low_v param='max(low_a1_v, low_a0_v)'
 .meas dc margin_v param='trip_v - low_v'
+.meas dc low_share param='low_v / trip_v'
 .end

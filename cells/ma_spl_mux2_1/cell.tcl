@@ -8,6 +8,8 @@ namespace eval ::cell {
     variable function      {X = (S & A1) | (!S & A0)}
     # A0 and A1 reach the sources of the pass network
     variable diffusion     {A0 A1}
+    # restored node of the pass network, labelled in the layout
+    variable pass_node     N
     variable three_state   {}
     variable clocks        {}
     variable paired        sky130_fd_sc_hd__mux2_1

@@ -1,0 +1,302 @@
+# ngspice deck of one cell at one corner
+
+namespace eval deck {}
+
+# Model files of the kit's combined set for a process.
+proc deck::models {pdk process} {
+    set base [file join $pdk libs.tech combined]
+    set lines {}
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
+        lappend lines ".param $name=0"
+    }
+    foreach name {corner_factor process_mc_factor mismatch_factor} {
+        lappend lines ".param $name=1"
+    }
+    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_nom.spice \
+                      continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice \
+                      continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
+                      continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
+                      rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice] {
+        set path [file join $base $file]
+        if {![file readable $path]} {
+            error "deck: no model file $path"
+        }
+        lappend lines ".include $path"
+    }
+    return $lines
+}
+
+# Ports of a subcircuit in a netlist file.
+proc deck::ports {path name} {
+    if {![file readable $path]} {
+        error "deck: no netlist $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[string equal -nocase [lindex $line 0] .subckt] && [string equal -nocase [lindex $line 1] $name]} {
+            return [lrange $line 2 end]
+        }
+    }
+    error "deck: $path has no subcircuit $name"
+}
+
+proc deck::node {pin} {
+    return [string tolower $pin]
+}
+
+# Nodes of a cell's ports, in the netlist's order.
+proc deck::connections {cell ports} {
+    set rails {VPWR vpwr VPB vpb VGND vgnd VNB vnb}
+    set found {}
+    foreach port $ports {
+        set name [string toupper $port]
+        if {[dict exists $rails $name]} {
+            lappend found [dict get $rails $name]
+        } elseif {$name in [dict get $cell inputs] || $name in [dict get $cell outputs]} {
+            lappend found [deck::node $name]
+        } else {
+            error "deck: port $port of [dict get $cell name] is neither a rail nor a pin of its description"
+        }
+    }
+    if {[lsort [string toupper $ports]] ne [lsort [string toupper [dict get $cell ports]]]} {
+        error "deck: netlist ports $ports differ from the description's [dict get $cell ports]"
+    }
+    return $found
+}
+
+proc deck::ns {value} {
+    return [format %.6gn $value]
+}
+
+proc deck::pf {value} {
+    return [format %.6gp $value]
+}
+
+# Deck text for the runs. Corner is {name process vdd temp}.
+proc deck::text {cell corner runs netlist driver_netlist pdk} {
+    lassign $corner corner_name process vdd temp
+    set name [dict get $cell name]
+    set inputs [dict get $cell inputs]
+    set output [lindex [dict get $cell outputs] 0]
+    set out [deck::node $output]
+    set t0 [deck::ns $char::edge_at]
+
+    set lines [list "* $name at $corner_name, written by char/char.tcl"]
+    lappend lines {*}[deck::models $pdk $process]
+    lappend lines ".temp $temp" ".param vdd=$vdd"
+    lappend lines ".include [file normalize $netlist]"
+    if {[llength [dict get $cell diffusion]]} {
+        lappend lines ".include [file normalize $driver_netlist]"
+    }
+
+    # supplies
+    lappend lines "vvpwr vpwr 0 {vdd}" "vvpb vpb 0 {vdd}" "vvgnd vgnd 0 0" "vvnb vnb 0 0"
+    lappend lines "vdrv_pwr vpwr_drv 0 {vdd}" "vdrv_gnd vgnd_drv 0 0"
+
+    # inputs, each behind a series resistor, diffusion pins also behind buf_1
+    set driver_ports [deck::ports $driver_netlist $char::driver]
+    foreach pin $inputs {
+        set node [deck::node $pin]
+        lappend lines ".param ${node}_a=0 ${node}_b=0 ${node}_r=[deck::ns 0.01] ${node}_d=[deck::ns [plan::ramp $char::driver_slew]]"
+        lappend lines ".param ${node}_ri=$char::series_on ${node}_rb=$char::series_off ${node}_c=0"
+        lappend lines "v${node}_in ${node}_in 0 pwl(0 {vdd*${node}_a} $t0 {vdd*${node}_a} {$t0+${node}_r} {vdd*${node}_b})"
+        lappend lines "r${node}_in ${node}_in $node {${node}_ri}"
+        if {$pin in [dict get $cell diffusion]} {
+            set map [dict create A ${node}_drv VGND vgnd_drv VNB vgnd_drv VPB vpwr_drv VPWR vpwr_drv X ${node}_buf]
+            set nodes [lmap port $driver_ports {dict get $map [string toupper $port]}]
+            lappend lines "v${node}_drv ${node}_drv 0 pwl(0 {vdd*${node}_a} $t0 {vdd*${node}_a} {$t0+${node}_d} {vdd*${node}_b})"
+            lappend lines "x${node}_drv $nodes $char::driver"
+            lappend lines "r${node}_buf ${node}_buf $node {${node}_rb}"
+            lappend lines "c${node}_net $node 0 {${node}_c}"
+        }
+    }
+    lappend lines ".param ${out}_c=[deck::pf [lindex $char::loads 0]]"
+    lappend lines "xdut [deck::connections $cell [deck::ports $netlist $name]] $name"
+    lappend lines "c${out}_load $out 0 {${out}_c}"
+    lappend lines ".option $char::options" ".control"
+
+    set index 0
+    foreach run $runs {
+        lappend lines {*}[deck::run $cell $corner $run r$index]
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Control lines of one run.
+proc deck::run {cell corner run id} {
+    lassign $corner corner_name process vdd temp
+    set kind [dict get $run kind]
+    set lines {}
+
+    # levels and drives
+    set settings {}
+    foreach {pin level} [dict get $run vector] {
+        set node [deck::node $pin]
+        set after $level
+        if {[dict exists $run pin] && [dict get $run pin] eq $pin} {
+            set after [expr {1 - $level}]
+        }
+        lappend settings "${node}_a=$level" "${node}_b=$after"
+        set buffered [expr {[dict get $run drive $pin] eq "buffer"}]
+        lappend settings "${node}_ri=[expr {$buffered ? $char::series_off : $char::series_on}]"
+        lappend settings "${node}_rb=[expr {$buffered ? $char::series_on : $char::series_off}]"
+        if {!$buffered || ![dict exists $run pin] || [dict get $run pin] ne $pin} {
+            lappend settings "${node}_c=0"
+        }
+    }
+    if {[dict exists $run pin]} {
+        set pin [dict get $run pin]
+        set node [deck::node $pin]
+        if {[dict get $run drive $pin] eq "ideal"} {
+            lappend settings "${node}_r=[deck::ns [plan::ramp [dict get $run slew]]]"
+        }
+    }
+    if {[dict exists $run load]} {
+        lappend settings "[deck::node [dict get $run output]]_c=[deck::pf [dict get $run load]]"
+    }
+    foreach setting $settings {
+        lappend lines "alterparam $setting"
+    }
+
+    if {$kind eq "leak"} {
+        lappend lines {*}[deck::leak $cell $id]
+        lappend lines "echo char_done $id"
+        return $lines
+    }
+
+    set pin [dict get $run pin]
+    set node [deck::node $pin]
+    set edge [dict get $run edge]
+    set variable [deck::search_variable $run]
+    if {$kind eq "search"} {
+        lappend lines {*}[deck::search_cap $run $vdd]
+    } elseif {[dict get $run drive $pin] eq "buffer"} {
+        lappend lines "alterparam ${node}_c = \$$variable"
+    }
+
+    set end [plan::window [dict get $run slew] [dict get $run load_index]]
+    # Run a little past the window, so that the last find lies inside the data.
+    lappend lines "reset" "tran 1p [deck::ns [expr {$end + $char::max_step}]] 0 [deck::ns $char::max_step]"
+
+    set t0 [deck::ns $char::edge_at]
+    set out [deck::node [dict get $run output]]
+    set lower [expr {$char::slew_lower * $vdd}]
+    set upper [expr {$char::slew_upper * $vdd}]
+    set middle [expr {$char::delay_threshold * $vdd}]
+    set measures {}
+    switch -- $kind {
+        timing {
+            set out_edge [dict get $run out_edge]
+            lappend measures "${id}_d trig v($node) val=$middle td=$t0 $edge=1 targ v($out) val=$middle td=$t0 $out_edge=1"
+            lappend measures [deck::transition ${id}_s $out $out_edge $lower $upper $t0]
+            lappend measures "${id}_qp integ i(vvpwr) from=$t0 to=[deck::ns $end]"
+            lappend measures "${id}_qb integ i(vvpb) from=$t0 to=[deck::ns $end]"
+            if {[dict get $run drive $pin] eq "buffer"} {
+                lappend measures [deck::transition ${id}_pt $node $edge $lower $upper $t0]
+            }
+        }
+        cap {
+            lappend measures "${id}_qin integ i(v${node}_in) from=$t0 to=[deck::ns $end]"
+        }
+        energy {
+            lappend measures "${id}_qp integ i(vvpwr) from=$t0 to=[deck::ns $end]"
+            lappend measures "${id}_qb integ i(vvpb) from=$t0 to=[deck::ns $end]"
+        }
+        search {
+            lappend measures [deck::transition ${id}_pt $node $edge $lower $upper $t0]
+        }
+    }
+    lappend measures "${id}_o0 find v($out) at=$t0" "${id}_o1 find v($out) at=[deck::ns $end]"
+    foreach measure $measures {
+        lappend lines "meas tran $measure"
+    }
+    if {$kind eq "search"} {
+        lappend lines {*}[deck::search_keep $run $id]
+    }
+    lappend lines "echo char_done $id"
+    return $lines
+}
+
+proc deck::transition {name node edge lower upper t0} {
+    if {$edge eq "rise"} {
+        return "$name trig v($node) val=$lower td=$t0 rise=1 targ v($node) val=$upper td=$t0 rise=1"
+    }
+    return "$name trig v($node) val=$upper td=$t0 fall=1 targ v($node) val=$lower td=$t0 fall=1"
+}
+
+# Control variable that holds the net capacitance of a diffusion pin's edge and index.
+proc deck::search_variable {run} {
+    if {![dict exists $run slew_index]} {
+        return ""
+    }
+    return "c_[deck::node [dict get $run pin]]_[dict get $run edge]_[dict get $run slew_index]"
+}
+
+# Set the net capacitance before a search run.
+proc deck::search_cap {run vdd} {
+    set node [deck::node [dict get $run pin]]
+    set stem "[deck::node [dict get $run pin]]_[dict get $run edge]"
+    set step [dict get $run step]
+    if {$step in {fit0 fit1}} {
+        return [list "alterparam ${node}_c=[deck::pf [dict get $run cap]]"]
+    }
+    set variable [deck::search_variable $run]
+    set target [format %.6ge-9 [dict get $run slew]]
+    if {$step eq "newton1"} {
+        set lines [list "let c = ($target - \$f0_$stem) / \$slope_$stem"]
+    } else {
+        set lines [list "let c = \$$variable + ($target - \$g_${variable}) / \$slope_$stem"]
+    }
+    lappend lines "if c < 0" "let c = 0" "end" "set $variable = \"\$&c\"" "alterparam ${node}_c = \$$variable"
+    return $lines
+}
+
+# Keep what a search run found for the later runs.
+proc deck::search_keep {run id} {
+    set stem "[deck::node [dict get $run pin]]_[dict get $run edge]"
+    set variable [deck::search_variable $run]
+    switch -- [dict get $run step] {
+        fit0 {
+            return [list "set f0_$stem = \"\$&${id}_pt\""]
+        }
+        fit1 {
+            set big [format %.6ge-12 $char::search_big]
+            return [list "let slope = (${id}_pt - \$f0_$stem) / $big" "set slope_$stem = \"\$&slope\""]
+        }
+        newton1 {
+            return [list "set g_$variable = \"\$&${id}_pt\""]
+        }
+        newton2 {
+            return [list "echo $variable = \$$variable"]
+        }
+    }
+}
+
+# Operating point: supply and input currents, output and pass node levels.
+proc deck::leak {cell id} {
+    set lines [list reset op]
+    set names {}
+    foreach source {vvpwr vvpb vvgnd vvnb} {
+        lappend lines "let ${id}_$source = i($source)"
+        lappend names ${id}_$source
+    }
+    foreach pin [dict get $cell inputs] {
+        set node [deck::node $pin]
+        lappend lines "let ${id}_in_$node = i(v${node}_in)"
+        lappend names ${id}_in_$node
+    }
+    foreach pin [dict get $cell outputs] {
+        lappend lines "let ${id}_out_[deck::node $pin] = v([deck::node $pin])"
+        lappend names ${id}_out_[deck::node $pin]
+    }
+    if {[dict get $cell pass_node] ne ""} {
+        lappend lines "let ${id}_pass = v(xdut.[deck::node [dict get $cell pass_node]])"
+        lappend names ${id}_pass
+    }
+    lappend lines "print [join $names]"
+    return $lines
+}

@@ -1,0 +1,142 @@
+# Runs of one cell at one corner
+
+namespace eval plan {}
+
+# Ramp of an ideal edge, ns, from its 20 to 80 % transition.
+proc plan::ramp {slew} {
+    return [expr {$slew / ($char::slew_upper - $char::slew_lower)}]
+}
+
+# Window end of an edge run, ns.
+proc plan::window {slew load_index} {
+    return [expr {$char::edge_at + [plan::ramp $slew] + $char::driver_slew + [lindex $char::settle $load_index]}]
+}
+
+# Drive of every input: ideal, or buffer for diffusion pins in timing and search runs.
+proc plan::drives {cell kind} {
+    set found {}
+    foreach pin [dict get $cell inputs] {
+        set buffered [expr {$pin in [dict get $cell diffusion] && $kind in {timing search}}]
+        dict set found $pin [expr {$buffered ? "buffer" : "ideal"}]
+    }
+    return $found
+}
+
+proc plan::other_edge {edge} {
+    return [expr {$edge eq "rise" ? "fall" : "rise"}]
+}
+
+# Every run, in deck order: leakage, capacitance, pin energy, search, timing.
+# Pass a list of pins to plan their capacitance runs alone.
+proc plan::runs {cell {capacitance_only {}}} {
+    set runs {}
+    set inputs [dict get $cell inputs]
+    set output [lindex [dict get $cell outputs] 0]
+    set first_load [lindex $char::loads 0]
+    foreach pin $capacitance_only {
+        if {$pin ni $inputs} {
+            error "plan: $pin is no input of [dict get $cell name]"
+        }
+    }
+
+    # leakage and levels, every vector
+    if {![llength $capacitance_only]} {
+        foreach vector [cell_logic::vectors $inputs] {
+            lappend runs [dict create kind leak vector $vector drive [plan::drives $cell leak]]
+        }
+    }
+
+    # capacitance, every state of the other inputs
+    foreach pin [expr {[llength $capacitance_only] ? $capacitance_only : $inputs}] {
+        set others [lsearch -all -inline -not -exact $inputs $pin]
+        foreach side [cell_logic::vectors $others] {
+            foreach edge {rise fall} {
+                set vector [concat $side [list $pin [expr {$edge eq "rise" ? 0 : 1}]]]
+                lappend runs [dict create kind cap pin $pin edge $edge vector $vector drive [plan::drives $cell cap] \
+                                  slew $char::quick_slew load $first_load load_index 0 output $output]
+            }
+        }
+    }
+    if {[llength $capacitance_only]} {
+        return $runs
+    }
+
+    # pin energy with the output quiet
+    foreach pin $inputs {
+        foreach side [cell_logic::quiet_states $cell $pin $output] {
+            foreach edge {rise fall} {
+                foreach slew $char::slews index [plan::indices $char::slews] {
+                    set vector [concat $side [list $pin [expr {$edge eq "rise" ? 0 : 1}]]]
+                    lappend runs [dict create kind energy pin $pin edge $edge vector $vector drive [plan::drives $cell energy] \
+                                      slew $slew slew_index $index load $first_load load_index 0 output $output]
+                }
+            }
+        }
+    }
+
+    # net capacitance of diffusion pins, deselected
+    foreach pin [dict get $cell diffusion] {
+        set quiet [cell_logic::quiet_states $cell $pin $output]
+        if {![llength $quiet]} {
+            error "plan: diffusion pin $pin of [dict get $cell name] is never deselected"
+        }
+        set side [lindex $quiet 0]
+        foreach edge {rise fall} {
+            set vector [concat $side [list $pin [expr {$edge eq "rise" ? 0 : 1}]]]
+            set common [dict create kind search pin $pin edge $edge vector $vector drive [plan::drives $cell search] \
+                            load $first_load load_index 0 output $output]
+            lappend runs [dict merge $common [dict create step fit0 cap 0 slew [lindex $char::diffusion_slews 0]]]
+            lappend runs [dict merge $common [dict create step fit1 cap $char::search_big slew [lindex $char::diffusion_slews end]]]
+            foreach step {newton1 newton2} {
+                foreach slew $char::diffusion_slews index [plan::indices $char::diffusion_slews] {
+                    lappend runs [dict merge $common [dict create step $step slew $slew slew_index $index]]
+                }
+            }
+        }
+    }
+
+    # timing, every side state, every grid point
+    foreach pin $inputs {
+        set slews [expr {$pin in [dict get $cell diffusion] ? $char::diffusion_slews : $char::slews}]
+        foreach state [cell_logic::side_states $cell $pin $output] {
+            lassign $state side sense
+            foreach edge {rise fall} {
+                set out_edge [expr {$sense eq "positive" ? $edge : [plan::other_edge $edge]}]
+                set vector [concat $side [list $pin [expr {$edge eq "rise" ? 0 : 1}]]]
+                foreach slew $slews i [plan::indices $slews] {
+                    foreach load $char::loads j [plan::indices $char::loads] {
+                        lappend runs [dict create kind timing pin $pin edge $edge vector $vector drive [plan::drives $cell timing] \
+                                          output $output out_edge $out_edge slew $slew slew_index $i load $load load_index $j]
+                    }
+                }
+            }
+        }
+    }
+    return $runs
+}
+
+proc plan::indices {values} {
+    set found {}
+    for {set index 0} {$index < [llength $values]} {incr index} {
+        lappend found $index
+    }
+    return $found
+}
+
+# Transients among the runs (leakage runs are operating points).
+proc plan::transients {runs} {
+    set count 0
+    foreach run $runs {
+        if {[dict get $run kind] ne "leak"} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Refuse a plan of more transients than the library's budget.
+proc plan::check_budget {total} {
+    if {$total > $char::budget} {
+        error "plan: $total transients are over the budget of $char::budget"
+    }
+}

@@ -1,0 +1,15 @@
+# two corners
+kind = "cells"
+kit = "sky130"
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd 1.8
+temp = 25
+
+[[corner]]
+name = "ss_n40C_1v60"
+process = "ss"
+vdd = 1.6
+temp = -40

@@ -1,0 +1,224 @@
+#!/usr/bin/env tclsh
+# Characteriser test
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases char]
+foreach file {config corners cell plan deck results liberty} {
+    source [file join $root char $file.tcl]
+}
+source [file join $root benches diffusion procs.tcl]
+source [file join $root tests child.tcl]
+set passed 0
+set failed 0
+
+proc report {title ok detail} {
+    global passed failed
+    if {$ok} {
+        puts "test_char: $title ... ok"
+        incr passed
+    } else {
+        puts "test_char: $title ... FAILED ($detail)"
+        incr failed
+    }
+    flush stdout
+}
+
+proc returns {title script expected} {
+    set status [catch {uplevel 1 $script} result]
+    report $title [expr {!$status && $result eq $expected}] "returned $result"
+}
+
+proc raises {title script pattern} {
+    set status [catch {uplevel 1 $script} result]
+    report $title [expr {$status && [string match $pattern $result]}] "status $status, $result"
+}
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# locked corners
+returns "corners read" {corners::read [file join $cases corners_good.toml]} {tt_025C_1v80 {tt 1.8 25.0} ss_n40C_1v60 {ss 1.6 -40.0}}
+returns "locked file has three corners" {dict keys [corners::read [file join $root signoff marrow.limits.toml]]} {tt_025C_1v80 ss_100C_1v60 ss_n40C_1v60}
+raises "corner without temp fails" {corners::read [file join $cases corners_no_temp.toml]} "*corner has no temp"
+raises "garbled vdd fails" {corners::read [file join $cases corners_garbled_vdd.toml]} "*vdd is not a number*"
+raises "unknown process fails" {corners::read [file join $cases corners_process.toml]} "*unknown process nokit"
+raises "corner given twice fails" {corners::read [file join $cases corners_twice.toml]} "*given twice"
+raises "no corner fails" {corners::read [file join $cases corners_none.toml]} "*has no*corner*"
+raises "garbled line fails" {corners::read [file join $cases corners_garbled_line.toml]} "*cannot read 'vdd 1.8'"
+raises "missing file fails" {corners::read [file join $cases corners_absent.toml]} "*cannot read*"
+
+# cell logic
+set mux [cell_logic::load $root ma_spl_mux2_1]
+returns "A0 side states" {cell_logic::side_states $mux A0 X} {{{A1 0 S 0} positive} {{A1 1 S 0} positive}}
+returns "S side states" {cell_logic::side_states $mux S X} {{{A0 0 A1 1} positive} {{A0 1 A1 0} negative}}
+returns "S is non-unate" {cell_logic::sense [cell_logic::side_states $mux S X]} non_unate
+returns "A1 deselected states" {cell_logic::quiet_states $mux A1 X} {{A0 0 S 0} {A0 1 S 0}}
+returns "function value" {cell_logic::value $mux X {A0 1 A1 0 S 0}} 1
+raises "unknown operator fails" {cell_logic::load $cases tc_operator_1} "*unknown operator*"
+raises "diffusion pin that is no input fails" {cell_logic::load $cases tc_diffusion_1} "*diffusion pin C*no input"
+raises "missing description fails" {cell_logic::load $cases tc_absent_1} "*no description*"
+
+# plan and budget
+set runs [plan::runs $mux]
+returns "mux runs" {llength $runs} 440
+returns "mux transients" {plan::transients $runs} 432
+returns "capacitance runs of one pin" {llength [plan::runs $mux S]} 8
+raises "capacitance of an output fails" {plan::runs $mux X} "*X is no input*"
+returns "budget reached passes" {plan::check_budget $char::budget} ""
+raises "one past the budget fails" {plan::check_budget [expr {$char::budget + 1}]} "*over the budget*"
+set library 0
+regexp -line {^CELLS := (.*)$} [slurp [file join $root Makefile]] -> names
+foreach name $names {
+    incr library [expr {3 * [plan::transients [plan::runs [cell_logic::load $root $name]]]}]
+}
+report "library plan within the budget" [expr {$library > 0 && $library <= $char::budget}] "$library transients"
+set status [run [file join $root char char.tcl] --plan ma_spl_mux2_1]
+report "char.tcl prints its plan first" [expr {[lindex $status 0] == 0 && [string match "char: planned 1296 transients*" [lindex $status 1]]}] $status
+
+# ngspice output
+returns "values read" {dict get [results::parse [slurp [file join $cases ngspice_good.txt]]] c_a_rise_0} 2.14585E-14
+raises "error line fails" {results::parse [slurp [file join $cases ngspice_error.txt]]} "*Error: measure*"
+raises "failed measure fails" {results::parse [slurp [file join $cases ngspice_failed.txt]]} "*failed!*"
+raises "time step too small fails" {results::parse [slurp [file join $cases ngspice_timestep.txt]]} "*too small*"
+raises "garbled value fails" {results::parse [slurp [file join $cases ngspice_garbled.txt]]} "*not a number*"
+raises "nan fails" {results::parse [slurp [file join $cases ngspice_nan.txt]]} "*not a number: nan"
+raises "value printed twice fails" {results::parse [slurp [file join $cases ngspice_twice.txt]]} "*printed twice"
+raises "missing value fails" {results::get [results::parse [slurp [file join $cases ngspice_good.txt]]] r0_qp} "*no r0_qp"
+
+# settling at the window's ends, 5 % of vdd
+set ::results::cell $mux
+set edge [dict create kind timing pin A0 edge rise vector {A1 0 S 0 A0 0} output X]
+returns "4.9 % short of the rail settles" {results::settled {r1_o0 0.0882 r1_o1 1.7118} r1 $edge 1.8} ""
+raises "5.1 % short at the end fails" {results::settled {r1_o0 0.0 r1_o1 1.7082} r1 $edge 1.8} "*at the window's end*"
+raises "5.1 % off at the edge fails" {results::settled {r1_o0 0.0918 r1_o1 1.8} r1 $edge 1.8} "*at the edge*"
+raises "output at the wrong rail fails" {results::settled {r1_o0 1.8 r1_o1 0.0} r1 $edge 1.8} "*from its rail*"
+
+# the slowest side state is kept, in either order
+set figures {}
+results::keep_most figures {delay A0 rise 0 0} 0.2
+results::keep_most figures {delay A0 rise 0 0} 0.3
+returns "slower second state kept" {dict get $figures delay A0 rise 0 0} 0.3
+set figures {}
+results::keep_most figures {delay A0 rise 0 0} 0.3
+results::keep_most figures {delay A0 rise 0 0} 0.2
+returns "slower first state kept" {dict get $figures delay A0 rise 0 0} 0.3
+
+# Fill the measures of every run with settled, plausible figures.
+proc synthetic {cell runs vdd} {
+    set values {}
+    set index 0
+    foreach run $runs {
+        set id r$index
+        incr index
+        set kind [dict get $run kind]
+        if {$kind eq "leak"} {
+            foreach name {vvpwr vvpb vvgnd vvnb} {
+                dict set values ${id}_$name -1e-12
+            }
+            foreach pin [dict get $cell inputs] {
+                dict set values ${id}_in_[string tolower $pin] 0
+            }
+            dict set values ${id}_out_x [expr {$vdd * [cell_logic::value $cell X [dict get $run vector]]}]
+            dict set values ${id}_pass [expr {$vdd * [cell_logic::value $cell X [dict get $run vector]]}]
+            continue
+        }
+        set vector [dict get $run vector]
+        dict set values ${id}_o0 [expr {$vdd * [cell_logic::value $cell X $vector]}]
+        dict set vector [dict get $run pin] [expr {1 - [dict get $vector [dict get $run pin]]}]
+        dict set values ${id}_o1 [expr {$vdd * [cell_logic::value $cell X $vector]}]
+        foreach name {qp qb qin} {
+            dict set values ${id}_$name -1e-15
+        }
+        dict set values ${id}_d 1e-10
+        dict set values ${id}_s 5e-11
+        dict set values ${id}_pt [expr {[dict get $run slew] * 1e-9}]
+        if {$kind eq "search" && [dict get $run step] eq "newton2"} {
+            dict set values [deck::search_variable $run] 1e-14
+        }
+    }
+    return $values
+}
+
+set corner {tt_025C_1v80 tt 1.8 25.0}
+set values [synthetic $mux $runs 1.8]
+report "synthetic figures reduce" [expr {![catch {results::reduce $mux $corner $runs $values} figures]}] $figures
+
+# Index of the first run that matches key and value pairs.
+proc find_run {runs args} {
+    set index 0
+    foreach run $runs {
+        set match 1
+        foreach {key value} $args {
+            if {![dict exists $run $key] || [dict get $run $key] ne $value} {
+                set match 0
+            }
+        }
+        if {$match} {
+            return $index
+        }
+        incr index
+    }
+    error "no run with $args"
+}
+
+# slowest side state through the whole reduction, in either order
+set first [find_run $runs kind timing pin A0 edge rise vector {A1 0 S 0 A0 0} slew_index 0 load_index 0]
+set second [find_run $runs kind timing pin A0 edge rise vector {A1 1 S 0 A0 0} slew_index 0 load_index 0]
+foreach {slow fast title} [list $first $second "first state slower" $second $first "second state slower"] {
+    set trial $values
+    dict set trial r${slow}_d 3e-10
+    dict set trial r${fast}_d 2e-10
+    set figures [results::reduce $mux $corner $runs $trial]
+    returns "$title: slowest kept" {dict get $figures delay A0 rise 0 0} 0.3
+}
+
+# net capacitance search within 1 % of the target
+set newton [find_run $runs kind search pin A0 edge fall step newton2 slew_index 2]
+set target [lindex $char::diffusion_slews 2]
+foreach {share verdict} {0.0099 pass -0.0099 pass 0.0101 fail -0.0101 fail} {
+    set trial $values
+    dict set trial r${newton}_pt [expr {$target * (1 + $share) * 1e-9}]
+    set status [catch {results::reduce $mux $corner $runs $trial} message]
+    report "search [expr {100 * $share}] % off the target: $verdict" [expr {$status == ($verdict eq "fail")}] $message
+}
+
+# missing and garbled figures in a reduction
+set trial $values
+dict unset trial r${first}_s
+raises "missing transition fails the reduction" {results::reduce $mux $corner $runs $trial} "*no r${first}_s"
+set trial $values
+dict set trial r${first}_o1 0.5
+raises "unsettled output fails the reduction" {results::reduce $mux $corner $runs $trial} "*window's end*"
+
+# Liberty fragment and reader
+set figures [results::reduce $mux $corner $runs $values]
+set text "[liberty::header tt_025C_1v80 1.8 25][liberty::fragment $mux $figures]\}\n"
+report "fragment parses" [expr {![catch {liberty::parse $text} group]}] $group
+set cell [lindex [liberty::groups $group cell ma_spl_mux2_1] 0]
+returns "area from the sites" {liberty::attribute $cell area} 17.5168
+returns "own footprint" {liberty::attribute $cell cell_footprint} ma_spl_mux2
+set small [liberty::read_cell [file join $cases liberty_small.lib] tc_buf_1]
+set table [lindex [liberty::groups [lindex [liberty::groups [lindex [liberty::groups $small pin X] 0] timing] 0] cell_rise] 0]
+returns "lookup at a grid point" {liberty::lookup $table 0.3 0.005} 0.5
+returns "lookup between points" {liberty::lookup $table 0.2 0.003} 0.275
+raises "lookup outside the index fails" {liberty::lookup $table 0.31 0.003} "*outside the index*"
+raises "missing semicolon fails" {liberty::read_cell [file join $cases liberty_garbled.lib] tc_buf_1} "*no ';' after area"
+raises "missing cell fails" {liberty::read_cell [file join $cases liberty_small.lib] tc_inv_1} "*has no cell tc_inv_1"
+
+# diffusion bench measures and misses
+returns "bench measures read" {dict get [measures [slurp [file join $cases diffusion_good.txt]] good] c1} 1.2e-10
+raises "bench error line fails" {measures [slurp [file join $cases diffusion_error.txt]] error} "*Error: measure*"
+raises "bench garbled value fails" {measures [slurp [file join $cases diffusion_garbled.txt]] garbled} "*not a number*"
+returns "4.9 % above is inside" {expr {[miss 104.9 100.0 0.05 2.0] <= 1}} 1
+returns "5.1 % above is outside" {expr {[miss 105.1 100.0 0.05 2.0] <= 1}} 0
+returns "5.1 % below is outside" {expr {[miss 94.9 100.0 0.05 2.0] <= 1}} 0
+returns "1.9 ps off a 20 ps delay is inside" {expr {[miss 21.9 20.0 0.05 2.0] <= 1}} 1
+returns "2.1 ps off a 20 ps delay is outside" {expr {[miss 17.9 20.0 0.05 2.0] <= 1}} 0
+raises "negative delay fails" {miss 10.0 -5.0 0.05 2.0} "*not positive"
+
+puts "test_char: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

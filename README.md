@@ -10,11 +10,11 @@ Every cell draws an hvtp band along VPWR (y = 2.34 to 2.72 um), because every hd
 
 | cell | function | paired hd cell | sites | area um2 (hd) | devices (hd) | state |
 |---|---|---|---|---|---|---|
-| ma_spl_mux2_1 | X = S ? A1 : A0 | mux2_1 | 14 | 17.52 (11.26) | 9, 11 drawn (12) | drawn, LVS and DRC clean, restore benches pass, not characterised |
+| ma_spl_mux2_1 | X = S ? A1 : A0 | mux2_1 | 14 | 17.52 (11.26) | 9, 11 drawn (12) | drawn, LVS and DRC clean, characterised at the three corners, restore and diffusion benches pass |
 
 ma_spl_mux2_1 has two nfet_01v8_lvt fingers of 0.5 um in each pass device, an nfet_01v8_lvt pull-down of 1.5 um against a pfet_01v8 of 0.42 um in the restoring inverter, and an output inverter of 0.65 um each.
 
-The other cells, the adder slice and the studies are listed in `signoff/pending` until they are built.
+The other cells, the adder slice and the studies are listed in `signoff/pending` until they are built. Each characterised cell has a datasheet in `doc/datasheets/`.
 
 ### ma_spl_mux2_1 at the locked corners
 
@@ -26,18 +26,28 @@ These figures come from `make test` on the extracted cell (`spec/values.csv` of 
 | ss_100C_1v60 | 0.655 | 0.091 | 0.564 | 266 / 376 | 259 / 501 | 0.73 |
 | ss_n40C_1v60 | 0.649 | 0.043 | 0.605 | 512 / 373 | 268 / 563 | 0.96 |
 
+At the datasheet's point (150 ps input transition, 6 fF), the characterised delays compare with mux2_1's in the kit's Liberty as follows (`make lib`, `doc/datasheets/ma_spl_mux2_1.md`). Diffusion inputs are driven by buf_1, and their transition is the pin's own.
+
+| corner | A1 to X rise / fall (ps) | mux2_1 (ps) | S to X rise / fall (ps) | mux2_1 (ps) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 114 / 286 | 173 / 349 | 265 / 324 | 258 / 365 |
+| ss_100C_1v60 | 277 / 417 | 302 / 728 | 458 / 480 | 453 / 772 |
+| ss_n40C_1v60 | 535 / 443 | 307 / 832 | 751 / 526 | 481 / 872 |
+
 Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 405 to 626 ps (sigma 56 ps), against the 811 ps bound of row `restore_mux2_rise_mismatch`. Rises are slowest cold, and at the fs -40 C cross corner, which the specification does not name, the rise is 608 ps against mux2_1's 204 ps (see `doc/design_review.rst`, R8).
 
 ## Setting up and building
 
-You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`, with `PDK=sky130A`), and these tools on your PATH: Magic, xschem, Netgen, ngspice, KLayout, tclsh 8.6 with tcllib, GNU make, patch, and `signoff`, the sign-off command of this project. xschem needs a `~/.xschem` folder, which `.ci/run` creates.
+You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`, with `PDK=sky130A`), and these tools on your PATH: Magic, xschem, Netgen, ngspice, KLayout, Icarus Verilog, Yosys, tclsh 8.6 with tcllib, GNU make, patch, and `signoff`, the sign-off command of this project. xschem needs a `~/.xschem` folder, which `.ci/run` creates.
 
 Two commands do all the work on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | builds every view from source into `build/`, then copies the CDL and LEF over the committed ones in `cdl/` and `lef/` |
-| `make test` | runs the unit tests, rebuilds every view into `build/`, checks the devices of every netlist, runs `signoff run signoff/marrow.toml`, and compares the restore bench's trip point with a lone inverter (`make crosscheck`) |
+| `make` | builds every view from source into `build/`, characterises the cells, then copies the CDL, LEF, Liberty, Verilog and datasheets over the committed ones |
+| `make test` | runs the unit tests, rebuilds every view into `build/`, checks the devices of every netlist, characterises the cells, runs `signoff run signoff/marrow.toml`, and compares the bench figures that sign-off does not simulate again with second simulations (`make crosscheck`) |
+
+`make lib` alone characterises the cells and writes the Liberty files, Verilog models and datasheets into `build/`. It starts one ngspice process per cell and corner, at most `JOBS` at a time (default: the number of cores). `make capacitance CELL=ma_spl_mux2_1 PIN=S` measures one pin's capacitance again, and the next `make lib` reassembles the Liberty files. `doc/characterisation.rst` gives the tables, thresholds and the rules for diffusion inputs.
 
 `make test` never writes the committed views, so sign-off compares them with the rebuilt ones. After you change a schematic or a layout, run `make` and commit the views it updates.
 
@@ -53,7 +63,9 @@ Sign-off is `signoff run signoff/marrow.toml`. Its last line gives the verdict, 
 | `layout/` | Magic Tcl procedures (`procs.tcl`), one drawing script per cell, and the build driver |
 | `template/` | the row template, and the script that measures it again on sky130_fd_sc_hd__inv_1 |
 | `cdl/`, `lef/` | generated netlists and abstracts, committed |
-| `tools/` | the device check of every CDL netlist, and the trip point check |
-| `benches/` | ngspice decks that sign-off runs at every corner: `restore/` (trip point, fight level, rise and fall behind nand2_1), `pair/` (each cell beside its paired hd cell, every pin behind buf_1) and the select arc behind a held input |
+| `char/` | the characteriser, the Liberty assembler, and the Verilog, datasheet and layout picture generators |
+| `lib/`, `verilog/`, `doc/datasheets/` | generated Liberty files of the three corners, Verilog models and datasheets, committed |
+| `tools/` | the device check of every CDL netlist, and the second simulations that check the restore benches' trip point, low level and edges and the datasheet's output levels |
+| `benches/` | ngspice decks and scripts that sign-off runs at every corner: `restore/` (trip point, fight level, rise and fall behind nand2_1), `pair/` (each cell beside its paired hd cell, every pin behind buf_1), `diffusion/` (arcs behind buf_1 against the Liberty tables) and the select arc behind a held input |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table and the characterisation rules |
+| `doc/` | the design review table, the characterisation rules and the datasheets |
