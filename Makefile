@@ -22,7 +22,8 @@ LAYOUT_COMMON := layout/procs.tcl layout/build.tcl template/sky130_hd.tcl
 BUILT_CDL := $(CELLS:%=build/cdl/%.cdl)
 BUILT_GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice) build/extracted/$(DRIVER).spice
+KIT_CELLS := $(DRIVER) sky130_fd_sc_hd__nand2_1
+EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice)
 FRAGMENTS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),build/char/$(cell)/$(corner)/$(cell).lib))
 BUILT_LIB := $(CORNERS:%=build/lib/marrow__%.lib)
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
@@ -55,18 +56,18 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds
 	signoff extract signoff/marrow.toml $*
 
-build/extracted/$(DRIVER).spice:
-	signoff extract signoff/marrow.toml $(DRIVER)
+$(KIT_CELLS:%=build/extracted/%.spice):
+	signoff extract signoff/marrow.toml $(@F:.spice=)
 
 # characterise every cell at every corner, one ngspice process each
-build/char/stamp: $(EXTRACTED) $(CHAR_SOURCES)
+build/char/stamp: $(CELLS:%=build/extracted/%.spice) build/extracted/$(DRIVER).spice $(CHAR_SOURCES)
 	tclsh char/char.tcl --jobs $(JOBS) $(CELLS)
 	touch $@
 
 $(FRAGMENTS): build/char/stamp
 
 # measure one pin's capacitance again: make capacitance CELL=ma_spl_mux2_1 PIN=S
-capacitance: $(EXTRACTED)
+capacitance: $(CELLS:%=build/extracted/%.spice) build/extracted/$(DRIVER).spice
 	tclsh char/char.tcl --jobs $(JOBS) --capacitance $(PIN) $(CELL)
 
 build/lib/marrow__%.lib: $$(foreach cell,$$(CELLS),build/char/$$(cell)/$$*/$$(cell).lib) char/assemble.tcl
@@ -98,9 +99,14 @@ devices: $(BUILT_CDL)
 signoff: cells lib
 	signoff run signoff/marrow.toml
 
-# trip point of the restore bench against a lone inverter of the same devices
-crosscheck: $(BUILT_CDL)
-	tclsh tools/trip_check.tcl build/cdl/ma_spl_mux2_1.cdl N NB build/signoff/marrow/spec/values.csv restore_mux2_trip tt_025C_1v80
+# bench figures that sign-off does not simulate again, against second simulations
+VALUES := build/signoff/marrow/spec/values.csv
+
+crosscheck: $(BUILT_CDL) $(EXTRACTED) $(BUILT_DATASHEETS)
+	tclsh tools/trip_check.tcl build/cdl/ma_spl_mux2_1.cdl N NB $(VALUES) restore_mux2_trip tt_025C_1v80
+	tclsh tools/level_check.tcl build/cdl/ma_spl_mux2_1.cdl $(VALUES) tt_025C_1v80
+	tclsh tools/edge_check.tcl build/extracted $(VALUES) tt_025C_1v80
+	tclsh tools/swing_check.tcl build/extracted/ma_spl_mux2_1.spice build/doc/datasheets/ma_spl_mux2_1.md
 
 # run one stage and print its time
 stage = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"

@@ -93,7 +93,8 @@ proc start_next {} {
     set pipe [open "|ngspice -b [list [file tail $deck]] 2>@1" r]
     cd $here
     fconfigure $pipe -blocking 0
-    dict set running $pipe [dict create cell $cell corner $corner runs $runs folder $folder stem $stem text "" done 0 shown 0]
+    dict set running $pipe [dict create cell $cell corner $corner runs $runs folder $folder stem $stem text "" done 0 shown 0 \
+                                started [clock seconds]]
     fileevent $pipe readable [list collect $pipe]
 }
 
@@ -127,7 +128,7 @@ proc collect {pipe} {
         puts "char: $label FAILED: $problem"
         set failed 1
     } else {
-        puts "char: $label done"
+        puts "char: $label done, [plan::transients [dict get $state runs]] transients in [expr {[clock seconds] - [dict get $state started]}] s"
     }
     if {[llength $::queue]} {
         start_next

@@ -16,7 +16,7 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - A restore pMOS of 0.42/0.15 um beats a depth-2 pass chain driven by buf_1 at ss: the node settles at 0.93 V, above the trip point, and the cell sticks. Behind nand2_1 it is still at 1.6 V after 28 ns. Sign-off drives pins from ideal sources and passes.
      - high
      - The restore pMOS is 0.42 um wide with L = ``restore_length`` (0.5 um) from the template, and is never scaled with drive.
-     - ``tools/check_devices.tcl`` (restore L at least 0.5 um, tests in ``tests/test_devices.tcl``), and rows ``restore_mux2_margin`` and ``restore_mux2_fall`` of ``benches/restore``.
+     - ``tools/check_devices.tcl`` (restore L at least 0.5 um, tests in ``tests/test_devices.tcl``), rows ``restore_mux2_margin``, ``restore_mux2_low`` and ``restore_mux2_fall`` of ``benches/restore``, and in ``make crosscheck`` ``tools/level_check.tcl`` (the bench's low level against a lone nand2_1, pass nfet and restore pfet, within 15 mV) and ``tools/edge_check.tcl`` (the bench's rise and fall against a deck of its own with crossings found from the waveform, within 2 % or 2 ps).
    * - O2
      - Arcs of diffusion inputs characterised behind buf_1 cannot agree with the arcs check, which drives the pin from an ideal ramp (A0 to X falling, 199 ps ideal against 164 ps behind buf_1 at tt).
      - high

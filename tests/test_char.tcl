@@ -7,38 +7,7 @@ foreach file {config corners cell plan deck results liberty} {
     source [file join $root char $file.tcl]
 }
 source [file join $root benches diffusion procs.tcl]
-source [file join $root tests child.tcl]
-set passed 0
-set failed 0
-
-proc report {title ok detail} {
-    global passed failed
-    if {$ok} {
-        puts "test_char: $title ... ok"
-        incr passed
-    } else {
-        puts "test_char: $title ... FAILED ($detail)"
-        incr failed
-    }
-    flush stdout
-}
-
-proc returns {title script expected} {
-    set status [catch {uplevel 1 $script} result]
-    report $title [expr {!$status && $result eq $expected}] "returned $result"
-}
-
-proc raises {title script pattern} {
-    set status [catch {uplevel 1 $script} result]
-    report $title [expr {$status && [string match $pattern $result]}] "status $status, $result"
-}
-
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $root tests harness.tcl]
 
 # locked corners
 returns "corners read" {corners::read [file join $cases corners_good.toml]} {tt_025C_1v80 {tt 1.8 25.0} ss_n40C_1v60 {ss 1.6 -40.0}}
@@ -220,5 +189,4 @@ returns "1.9 ps off a 20 ps delay is inside" {expr {[miss 21.9 20.0 0.05 2.0] <=
 returns "2.1 ps off a 20 ps delay is outside" {expr {[miss 17.9 20.0 0.05 2.0] <= 1}} 0
 raises "negative delay fails" {miss 10.0 -5.0 0.05 2.0} "*not positive"
 
-puts "test_char: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

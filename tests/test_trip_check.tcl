@@ -5,39 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases trip]
 set tool [file join $root tools trip_check.tcl]
 source $tool
-source [file join $root tests child.tcl]
-set passed 0
-set failed 0
-
-proc report {title ok detail} {
-    global passed failed
-    if {$ok} {
-        puts "test_trip_check: $title ... ok"
-        incr passed
-    } else {
-        puts "test_trip_check: $title ... FAILED ($detail)"
-        incr failed
-    }
-    flush stdout
-}
-
-# expect a script to return a value, or to raise an error that matches
-proc returns {title script expected} {
-    set status [catch {uplevel 1 $script} result]
-    report $title [expr {!$status && $result eq $expected}] "returned $result"
-}
-
-proc raises {title script pattern} {
-    set status [catch {uplevel 1 $script} result]
-    report $title [expr {$status && [string match $pattern $result]}] "status $status, $result"
-}
-
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $root tests harness.tcl]
 
 # agreement at the 10 mV limit, either side
 returns "9.9 mV above agrees" {trip::agree 0.6913 0.6814 0.01} 1
@@ -55,8 +23,8 @@ raises "measure printed twice fails" {trip::parse_ngspice [slurp [file join $cas
 # sign-off values
 returns "value read" {trip::read_value [file join $cases values_near.csv] restore_mux2_trip "tt_025C_1v80 vdd=1.8"} 0.68645
 raises "missing row fails" {trip::read_value [file join $cases values_near.csv] restore_mux2_trip "ss_100C_1v60 vdd=1.6"} "*no restore_mux2_trip at*"
-raises "garbled value fails" {trip::read_value [file join $cases values_garbled.csv] restore_mux2_trip "tt_025C_1v80 vdd=1.8"} "*not a voltage*"
-raises "other unit fails" {trip::read_value [file join $cases values_unit.csv] restore_mux2_trip "tt_025C_1v80 vdd=1.8"} "*not a voltage*"
+raises "garbled value fails" {trip::read_value [file join $cases values_garbled.csv] restore_mux2_trip "tt_025C_1v80 vdd=1.8"} "*not a number*"
+raises "other unit fails" {trip::read_value [file join $cases values_unit.csv] restore_mux2_trip "tt_025C_1v80 vdd=1.8"} "*expected 'V'"
 raises "other header fails" {trip::read_value [file join $cases values_header.csv] restore_mux2_trip "tt_025C_1v80 vdd=1.8"} "*unexpected header*"
 raises "row twice fails" {trip::read_value [file join $cases values_twice.csv] restore_mux2_trip "tt_025C_1v80 vdd=1.8"} "*twice*"
 raises "short line fails" {trip::read_value [file join $cases values_short.csv] restore_mux2_trip "tt_025C_1v80 vdd=1.8"} "*cannot read line*"
@@ -86,5 +54,4 @@ report "missing netlist fails" [expr {$code == 2}] "exit $code: $output"
 lassign [run $tool $cdl N NB [file join $cases values_near.csv] restore_mux2_trip nokit_corner] code output
 report "unknown corner fails" [expr {$code == 2}] "exit $code: $output"
 
-puts "test_trip_check: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -2,21 +2,8 @@
 # Verilog models read by Icarus Verilog and Yosys
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests harness.tcl]
 set models [lsort [glob -nocomplain -directory [file join $root verilog] *.v]]
-set passed 0
-set failed 0
-
-proc report {title ok detail} {
-    global passed failed
-    if {$ok} {
-        puts "test_verilog: $title ... ok"
-        incr passed
-    } else {
-        puts "test_verilog: $title ... FAILED ($detail)"
-        incr failed
-    }
-    flush stdout
-}
 
 report "committed models found" [expr {[llength $models] > 0}] "none in verilog/"
 set folder [file join $root build test_verilog]
@@ -39,5 +26,4 @@ close $channel
 report "broken model fails iverilog" [catch {exec iverilog -o [file join $folder broken.vvp] $broken 2>@1}] "compiled"
 report "broken model fails yosys" [catch {exec yosys -q -p "read_verilog $broken" 2>@1}] "read"
 
-puts "test_verilog: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

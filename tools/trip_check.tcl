@@ -1,15 +1,10 @@
 #!/usr/bin/env tclsh
 # Trip point against a lone inverter
 
-source [file join [file dirname [file normalize [info script]]] cdl.tcl]
+source [file join [file dirname [file normalize [info script]]] simulation.tcl]
 
 namespace eval trip {
     variable tolerance 0.01
-    variable corners {
-        tt_025C_1v80 {tt 1.8 25}
-        ss_100C_1v60 {ss 1.6 100}
-        ss_n40C_1v60 {ss 1.6 -40}
-    }
 }
 
 # Find the restoring inverter of a cell in its CDL: the one pfet and the one
@@ -66,10 +61,10 @@ proc trip::inverter_devices {path node output} {
 }
 
 # write the DC deck of the lone inverter
-proc trip::deck {devices process vdd temp models} {
+proc trip::deck {devices process vdd temp} {
     lassign $devices pfet nfet
     set lines [list "* lone restoring inverter, DC transfer"]
-    lappend lines ".lib $models $process"
+    lappend lines {*}[simulation::models $process]
     lappend lines ".temp $temp"
     lappend lines "vdd vpwr 0 $vdd"
     lappend lines "vin in 0 0"
@@ -106,36 +101,9 @@ proc trip::parse_ngspice {output} {
     return $value
 }
 
-# read one figure from sign-off's spec/values.csv
+# read one voltage from sign-off's spec/values.csv
 proc trip::read_value {path row where} {
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path: unexpected header [lindex $lines 0]"
-    }
-    set value ""
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "$path: cannot read line: $line"
-        }
-        lassign $fields name place text unit
-        if {$name ne $row || $place ne $where} {
-            continue
-        }
-        if {$value ne ""} {
-            error "$path: $row at $where appears twice"
-        }
-        if {$unit ne "V" || ![string is double -strict $text]} {
-            error "$path: $row at $where is not a voltage: $text $unit"
-        }
-        set value $text
-    }
-    if {$value eq ""} {
-        error "$path: no $row at $where"
-    }
-    return $value
+    return [simulation::read_value $path $row $where V]
 }
 
 # pass when both trip points agree within the tolerance
@@ -145,25 +113,18 @@ proc trip::agree {bench lone tolerance} {
 
 proc trip::main {arguments} {
     variable tolerance
-    variable corners
     if {[llength $arguments] != 6} {
         puts stderr "usage: trip_check.tcl CDL NODE OUTPUT VALUES_CSV ROW CORNER"
         return 2
     }
     lassign $arguments cdl node output values row corner
-    if {![dict exists $corners $corner]} {
-        puts stderr "trip_check: unknown corner $corner"
+    if {[catch {simulation::corner $corner} found]} {
+        puts stderr "trip_check: $found"
         return 2
     }
-    lassign [dict get $corners $corner] process vdd temp
-    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
-    set models [file join $pdk_root $pdk libs.tech combined sky130.lib.spice]
+    lassign $found process vdd temp
 
     if {[catch {
-        if {![file exists $models]} {
-            error "no models at $models"
-        }
         set devices [inverter_devices $cdl $node $output]
         puts "trip_check: inverter [lindex $devices 0 0] and [lindex $devices 1 0] from $cdl"
         set bench [read_value $values $row "$corner vdd=[format %g $vdd]"]
@@ -173,13 +134,15 @@ proc trip::main {arguments} {
         file mkdir $folder
         set deck [file join $folder lone_inverter.sp]
         set channel [open $deck w]
-        puts -nonewline $channel [deck $devices $process $vdd $temp $models]
+        puts -nonewline $channel [deck $devices $process $vdd $temp]
         close $channel
         puts "trip_check: ngspice on $deck at $corner"
         if {[catch {exec ngspice -b $deck 2>@1} result options]} {
             set code [dict get $options -errorcode]
-            if {[lindex $code 0] eq "CHILDSTATUS"} {
-                error "ngspice exited with [lindex $code 2]"
+            switch -- [lindex $code 0] {
+                CHILDSTATUS { error "ngspice exited with [lindex $code 2]" }
+                CHILDKILLED { error "ngspice was killed by [lindex $code 2]" }
+                default { error "ngspice did not run: $result" }
             }
         }
         set lone [parse_ngspice $result]
