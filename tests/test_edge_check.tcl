@@ -53,8 +53,14 @@ raises "garbled value fails" {simulation::read_value [file join $cases values_ga
 raises "row twice fails" {simulation::read_value [file join $cases values_twice.csv] restore_mux2_rise tt_025C_1v80 ps} "*appears twice"
 raises "delay in ns fails" {simulation::read_value [file join $cases values_unit.csv] restore_mux2_rise tt_025C_1v80 ps} "*in 'ns', expected 'ps'"
 
-# netlists
-set netlists [edge::netlists [file join $cases netlists]]
+# netlists: the cell's own beside the kit cells' fixtures, in one folder
+set extracted [file join $root build test_edge_check netlists]
+file delete -force $extracted
+file mkdir $extracted
+foreach path [concat [glob [file join $cases netlists *.spice]] [glob [file join $root tests fixtures netlists *.spice]]] {
+    file copy $path $extracted
+}
+set netlists [edge::netlists $extracted]
 returns "three netlists read" {dict keys $netlists} {ma_spl_mux2_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1}
 raises "missing netlist fails" {edge::netlists [file join $cases no_such]} "no extracted netlist*ma_spl_mux2_1.spice*"
 set deck [edge::deck $netlists tt 1.8 25.0 waves.txt]
@@ -69,7 +75,6 @@ dict set netlists sky130_fd_sc_hd__buf_1 ".subckt sky130_fd_sc_hd__buf_1 A VGND 
 raises "holder with other ports fails" {edge::deck $netlists tt 1.8 25.0 waves.txt} "sky130_fd_sc_hd__buf_1 has ports A VGND VPB VPWR X*"
 
 # the whole check, with ngspice
-set extracted [file join $cases netlists]
 lassign [run $tool $extracted $values tt_025C_1v80] code output
 report "bench 1.7 ps above on the rise and 3.7 ps below on the fall passes" \
     [expr {$code == 0 && [string match "*rise*bench 115.50 ps*second simulation*difference +1.*limit 2.2*fall*bench 226.00 ps*difference -3.*limit 4.5*pass" $output]}] "exit $code: $output"
