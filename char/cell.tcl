@@ -87,15 +87,24 @@ proc cell_logic::vectors {pins} {
     return $found
 }
 
+# Sense in which the output follows the pin under a side state, or "" if it does not.
+proc cell_logic::follows {cell pin output side} {
+    set low [cell_logic::value $cell $output [concat $side [list $pin 0]]]
+    set high [cell_logic::value $cell $output [concat $side [list $pin 1]]]
+    if {$low == $high} {
+        return ""
+    }
+    return [expr {$high ? "positive" : "negative"}]
+}
+
 # Side states of an arc: vectors of the other inputs under which the output follows the pin.
 proc cell_logic::side_states {cell pin output} {
     set others [lsearch -all -inline -not -exact [dict get $cell inputs] $pin]
     set found {}
     foreach side [cell_logic::vectors $others] {
-        set low [cell_logic::value $cell $output [concat $side [list $pin 0]]]
-        set high [cell_logic::value $cell $output [concat $side [list $pin 1]]]
-        if {$low != $high} {
-            lappend found [list $side [expr {$high ? "positive" : "negative"}]]
+        set sense [cell_logic::follows $cell $pin $output $side]
+        if {$sense ne ""} {
+            lappend found [list $side $sense]
         }
     }
     return $found
@@ -106,9 +115,7 @@ proc cell_logic::quiet_states {cell pin output} {
     set others [lsearch -all -inline -not -exact [dict get $cell inputs] $pin]
     set found {}
     foreach side [cell_logic::vectors $others] {
-        set low [cell_logic::value $cell $output [concat $side [list $pin 0]]]
-        set high [cell_logic::value $cell $output [concat $side [list $pin 1]]]
-        if {$low == $high} {
+        if {[cell_logic::follows $cell $pin $output $side] eq ""} {
             lappend found $side
         }
     }

@@ -46,3 +46,14 @@ namespace eval char {
     # Transients for the whole library at the three corners (plan, budgets)
     variable budget 5200
 }
+
+# Whole text of a file.
+proc char::read_text {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}

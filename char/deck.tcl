@@ -28,13 +28,7 @@ proc deck::models {pdk process} {
 
 # Ports of a subcircuit in a netlist file.
 proc deck::ports {path name} {
-    if {![file readable $path]} {
-        error "deck: no netlist $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
+    foreach line [split [char::read_text $path] \n] {
         if {[string equal -nocase [lindex $line 0] .subckt] && [string equal -nocase [lindex $line 1] $name]} {
             return [lrange $line 2 end]
         }

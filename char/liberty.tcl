@@ -304,12 +304,7 @@ proc liberty::index {table number} {
 
 # The cell group of a cell in a library file, cut out before parsing.
 proc liberty::read_cell {path name} {
-    if {![file readable $path]} {
-        error "liberty: cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [char::read_text $path]
     set start [string first "cell (\"$name\")" $text]
     if {$start < 0} {
         error "liberty: $path has no cell $name"

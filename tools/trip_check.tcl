@@ -11,45 +11,15 @@ namespace eval trip {
 # nfet whose gate is the pass node and whose drain or source is its output.
 proc trip::inverter_devices {path node output} {
     set found {pfet {} nfet {}}
-    foreach entry [read_statements $path] {
-        set statement [lindex $entry 1]
-        if {![string match -nocase x* $statement]} {
+    foreach device [simulation::transistors $path] {
+        if {[dict get $device gate] ne [string toupper $node]} {
             continue
         }
-        set fields [split_fields $statement]
-        if {[llength $fields] < 6} {
-            error "$path: device line too short: $statement"
-        }
-        lassign $fields name drain gate source body model
-        if {![string equal -nocase $gate $node]} {
+        if {[string toupper $output] ni [list [dict get $device drain] [dict get $device source]]} {
             continue
         }
-        if {![string equal -nocase $drain $output] && ![string equal -nocase $source $output]} {
-            continue
-        }
-        set parameters {}
-        foreach field [lrange $fields 6 end] {
-            if {![regexp {^([A-Za-z]+)=(.+)$} $field -> key value]} {
-                error "$path: $name: cannot read parameter $field"
-            }
-            dict set parameters [string tolower $key] $value
-        }
-        foreach key {w l} {
-            if {![dict exists $parameters $key]} {
-                error "$path: $name has no [string toupper $key]"
-            }
-            dict set parameters $key [evaluate [dict get $parameters $key] 1]
-        }
-        set fingers [expr {[dict exists $parameters nf] ? [evaluate [dict get $parameters nf] 0] : 1}]
-        set multiplier [expr {[dict exists $parameters m] ? [evaluate [dict get $parameters m] 0] : 1}]
-        if {[string match *pfet* $model]} {
-            set kind pfet
-        } elseif {[string match *nfet* $model]} {
-            set kind nfet
-        } else {
-            error "$path: $name: $model is neither pfet nor nfet"
-        }
-        dict lappend found $kind [list $name $model [dict get $parameters w] [dict get $parameters l] $fingers $multiplier]
+        dict lappend found [dict get $device kind] \
+            [lmap key {name model w l nf m} {dict get $device $key}]
     }
     foreach kind {pfet nfet} {
         set count [llength [dict get $found $kind]]
