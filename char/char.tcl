@@ -71,6 +71,14 @@ set queue $work
 set failed 0
 set started [clock seconds]
 
+# Folder and file stem of a cell's run at a corner.
+proc run_place {cell corner} {
+    global root capacitance
+    set folder [file join $root build char [dict get $cell name] [lindex $corner 0]]
+    set stem [expr {[llength $capacitance] ? "capacitance_[join $capacitance _]" : "deck"}]
+    return [list $folder $stem]
+}
+
 # Start the next ngspice run of the queue.
 proc start_next {} {
     global queue running root pdk capacitance
@@ -78,9 +86,8 @@ proc start_next {} {
     set queue [lrange $queue 1 end]
     lassign $item cell corner runs
     set name [dict get $cell name]
-    set folder [file join $root build char $name [lindex $corner 0]]
+    lassign [run_place $cell $corner] folder stem
     file mkdir $folder
-    set stem [expr {[llength $capacitance] ? "capacitance_[join $capacitance _]" : "deck"}]
     set deck [file join $folder $stem.sp]
     set channel [open $deck w]
     puts -nonewline $channel [deck::text $cell $corner $runs \
@@ -178,8 +185,7 @@ if {$from_logs} {
     set failed 0
     foreach item $work {
         lassign $item cell corner runs
-        set folder [file join $root build char [dict get $cell name] [lindex $corner 0]]
-        set stem [expr {[llength $capacitance] ? "capacitance_[join $capacitance _]" : "deck"}]
+        lassign [run_place $cell $corner] folder stem
         set channel [open [file join $folder $stem.log]]
         set text [read $channel]
         close $channel

@@ -37,13 +37,19 @@ proc results::get {values name} {
     return [dict get $values $name]
 }
 
+# Input vector after an edge run's edge.
+proc results::after_edge {cell run} {
+    set vector [results::ordered $cell [dict get $run vector]]
+    set pin [dict get $run pin]
+    dict set vector $pin [expr {1 - [dict get $vector $pin]}]
+    return $vector
+}
+
 # Check that an edge run's output started and ended at its rails.
-proc results::settled {values id run vdd} {
+proc results::settled {cell values id run vdd} {
     set output [dict get $run output]
-    set before [cell_logic::value $::results::cell $output [dict get $run vector]]
-    set vector [dict get $run vector]
-    dict set vector [dict get $run pin] [expr {1 - [dict get $vector [dict get $run pin]]}]
-    set after [cell_logic::value $::results::cell $output $vector]
+    set before [cell_logic::value $cell $output [dict get $run vector]]
+    set after [cell_logic::value $cell $output [results::after_edge $cell $run]]
     foreach {name level when} [list ${id}_o0 $before "at the edge" ${id}_o1 $after "at the window's end"] {
         set volts [results::get $values $name]
         set distance [expr {abs($volts - $level * $vdd)}]
@@ -67,7 +73,6 @@ proc results::describe {run} {
 # Reduce the figures of every run to the Liberty figures of the cell.
 # Times in ns, capacitance in pF, energy in pJ, leakage in nW, levels in V.
 proc results::reduce {cell corner runs values} {
-    set ::results::cell $cell
     lassign $corner corner_name process vdd temp
     set figures [dict create corner $corner_name vdd $vdd temp $temp]
     set output [lindex [dict get $cell outputs] 0]
@@ -105,11 +110,10 @@ proc results::reduce {cell corner runs values} {
         if {$kind eq "leak"} {
             continue
         }
-        results::settled $values $id $run $vdd
+        results::settled $cell $values $id $run $vdd
         set pin [dict get $run pin]
         set edge [dict get $run edge]
-        set end_vector [results::ordered $cell [dict get $run vector]]
-        dict set end_vector $pin [expr {1 - [dict get $end_vector $pin]}]
+        set end_vector [results::after_edge $cell $run]
         set window [expr {([plan::window [dict get $run slew] [dict get $run load_index]] - $char::edge_at) * 1e-9}]
         switch -- $kind {
             cap {

@@ -59,12 +59,11 @@ raises "value printed twice fails" {results::parse [slurp [file join $cases ngsp
 raises "missing value fails" {results::get [results::parse [slurp [file join $cases ngspice_good.txt]]] r0_qp} "*no r0_qp"
 
 # settling at the window's ends, 5 % of vdd
-set ::results::cell $mux
 set edge [dict create kind timing pin A0 edge rise vector {A1 0 S 0 A0 0} output X]
-returns "4.9 % short of the rail settles" {results::settled {r1_o0 0.0882 r1_o1 1.7118} r1 $edge 1.8} ""
-raises "5.1 % short at the end fails" {results::settled {r1_o0 0.0 r1_o1 1.7082} r1 $edge 1.8} "*at the window's end*"
-raises "5.1 % off at the edge fails" {results::settled {r1_o0 0.0918 r1_o1 1.8} r1 $edge 1.8} "*at the edge*"
-raises "output at the wrong rail fails" {results::settled {r1_o0 1.8 r1_o1 0.0} r1 $edge 1.8} "*from its rail*"
+returns "4.9 % short of the rail settles" {results::settled $mux {r1_o0 0.0882 r1_o1 1.7118} r1 $edge 1.8} ""
+raises "5.1 % short at the end fails" {results::settled $mux {r1_o0 0.0 r1_o1 1.7082} r1 $edge 1.8} "*at the window's end*"
+raises "5.1 % off at the edge fails" {results::settled $mux {r1_o0 0.0918 r1_o1 1.8} r1 $edge 1.8} "*at the edge*"
+raises "output at the wrong rail fails" {results::settled $mux {r1_o0 1.8 r1_o1 0.0} r1 $edge 1.8} "*from its rail*"
 
 # the slowest side state is kept, in either order
 set figures {}
