@@ -30,7 +30,7 @@ BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 BUILT_DATASHEETS := $(CELLS:%=build/doc/datasheets/%.md) $(CELLS:%=build/doc/datasheets/%.svg)
 CHAR_SOURCES := $(wildcard char/*.tcl) $(CELLS:%=cells/%/cell.tcl) signoff/marrow.limits.toml
 
-.PHONY: all cells extract lib capacitance views unit devices signoff crosscheck test clean
+.PHONY: all cells extract lib capacitance views block unit devices signoff crosscheck test clean
 
 all: cells lib views
 
@@ -90,23 +90,40 @@ views: cells lib
 	cp $(BUILT_VERILOG) verilog/
 	cp $(BUILT_DATASHEETS) doc/datasheets/
 
+# routed block of the row cells, from the committed views
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_RESULTS := build/block/results/sky130hd/marrow_block/base
+BLOCK_SOURCES := $(wildcard block/*) $(wildcard lef/*.lef) $(BUILT_LIB:build/%=%)
+BLOCK_FLOW := $(MAKE) --no-print-directory -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk
+
+block: $(BLOCK_RESULTS)/6_final.gds
+
+$(BLOCK_RESULTS)/6_final.gds: $(BUILT_GDS) $(BLOCK_SOURCES)
+	rm -rf build/block
+	@mkdir -p build/block
+	$(BLOCK_FLOW) NUM_CORES=$(JOBS) > build/block/flow.log 2>&1 || { tail -40 build/block/flow.log; exit 1; }
+	$(BLOCK_FLOW) run RUN_SCRIPT=$(CURDIR)/block/timing.tcl > build/block/timing.rpt 2>&1 \
+		|| { tail -20 build/block/timing.rpt; exit 1; }
+	grep '^slack ' build/block/timing.rpt
+
 unit:
 	tclsh tests/run.tcl
 
 devices: $(BUILT_CDL)
 	tclsh tools/check_devices.tcl $(BUILT_CDL)
 
-signoff: cells lib
+signoff: cells lib block
 	signoff run signoff/marrow.toml
 
 # bench figures that sign-off does not simulate again, against second simulations
 VALUES := build/signoff/marrow/spec/values.csv
 
-crosscheck: $(BUILT_CDL) $(EXTRACTED) $(BUILT_DATASHEETS)
+crosscheck: $(BUILT_CDL) $(EXTRACTED) $(BUILT_DATASHEETS) $(BLOCK_RESULTS)/6_final.gds
 	tclsh tools/trip_check.tcl build/cdl/ma_spl_mux2_1.cdl N NB $(VALUES) restore_mux2_trip tt_025C_1v80
 	tclsh tools/level_check.tcl build/cdl/ma_spl_mux2_1.cdl $(VALUES) tt_025C_1v80
 	tclsh tools/edge_check.tcl build/extracted $(VALUES) tt_025C_1v80
 	tclsh tools/swing_check.tcl build/extracted/ma_spl_mux2_1.spice build/doc/datasheets/ma_spl_mux2_1.md
+	tclsh tools/stage_check.tcl build/block/timing.rpt lib
 
 # run one stage and print its time
 stage = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
@@ -116,6 +133,7 @@ test:
 	$(call stage,cells)
 	$(call stage,devices)
 	$(call stage,lib)
+	$(call stage,block)
 	$(call stage,signoff)
 	$(call stage,crosscheck)
 

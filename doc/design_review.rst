@@ -157,3 +157,8 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - low
      - None. The datasheet gives both.
      - ``doc/datasheets/ma_spl_mux2_1.md`` and the energy items of the arcs check.
+   * - K1
+     - In the routed block, dfxtp_1 drives A0 and A1 of ma_spl_mux2_1 with a 54 ps edge at tt, below the first index (60 ps) of the diffusion tables, so OpenSTA extrapolates. A0 to X falling comes out 223.6 ps against 226.9 ps at 60 ps (``make block``, ``build/block/timing.rpt``). At both ss corners the edges lie inside the index.
+     - low
+     - None yet. The first index is the pin's own edge behind buf_1, and a stronger driver than buf_1 gives a faster one. The extrapolation is 3.3 ps over 6 ps of slew.
+     - ``tools/stage_check.tcl`` in ``make crosscheck``, which marks every extrapolated stage in its log.

@@ -1,0 +1,24 @@
+# marrow_block slack at each corner
+
+source $::env(SCRIPTS_DIR)/load.tcl
+load_design 6_final.odb 6_final.sdc
+read_spef $::env(RESULTS_DIR)/6_final.spef
+
+# worst setup and hold slack
+foreach corner $::env(CORNERS) {
+    set setup [sta::worst_slack -max -corner $corner]
+    set hold [sta::worst_slack -min -corner $corner]
+    puts [format "slack %s setup %.3f hold %.3f" $corner $setup $hold]
+}
+
+# slowest path through each input pin of the row cells, with the slew and load of every pin
+set row_cells [get_cells -filter "ref_name =~ ma_*" *]
+set inputs [get_pins -of_objects $row_cells -filter "direction == input"]
+set names [lsort -unique [lmap pin $inputs {get_property $pin name}]]
+foreach corner $::env(CORNERS) {
+    foreach name $names {
+        report_checks -path_delay max -corner $corner \
+            -through [get_pins -of_objects $row_cells -filter "name == $name"] \
+            -fields {slew cap input_pins} -digits 5
+    }
+}

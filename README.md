@@ -10,7 +10,7 @@ Every cell draws an hvtp band along VPWR (y = 2.34 to 2.72 um), because every hd
 
 | cell | function | paired hd cell | sites | area um2 (hd) | devices (hd) | state |
 |---|---|---|---|---|---|---|
-| ma_spl_mux2_1 | X = S ? A1 : A0 | mux2_1 | 14 | 17.52 (11.26) | 9, 11 drawn (12) | drawn, LVS and DRC clean, characterised at the three corners, restore and diffusion benches pass |
+| ma_spl_mux2_1 | X = S ? A1 : A0 | mux2_1 | 14 | 17.52 (11.26) | 9, 11 drawn (12) | drawn, LVS and DRC clean, characterised at the three corners, restore and diffusion benches pass, routed in the block |
 
 ma_spl_mux2_1 has two nfet_01v8_lvt fingers of 0.5 um in each pass device, an nfet_01v8_lvt pull-down of 1.5 um against a pfet_01v8 of 0.42 um in the restoring inverter, and an output inverter of 0.65 um each.
 
@@ -38,18 +38,34 @@ Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 405 to 626 ps (si
 
 ## Setting up and building
 
-You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`, with `PDK=sky130A`), and these tools on your PATH: Magic, xschem, Netgen, ngspice, KLayout, Icarus Verilog, Yosys, tclsh 8.6 with tcllib, GNU make, patch, and `signoff`, the sign-off command of this project. xschem needs a `~/.xschem` folder, which `.ci/run` creates.
+You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`, with `PDK=sky130A`), OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), and these tools on your PATH: Magic, xschem, Netgen, ngspice, KLayout, Icarus Verilog, Yosys, OpenROAD, tclsh 8.6 with tcllib, GNU make, patch, and `signoff`, the sign-off command of this project. xschem needs a `~/.xschem` folder, which `.ci/run` creates.
 
 Two commands do all the work on a fresh machine:
 
 | command | what it does |
 |---|---|
 | `make` | builds every view from source into `build/`, characterises the cells, then copies the CDL, LEF, Liberty, Verilog and datasheets over the committed ones |
-| `make test` | runs the unit tests, rebuilds every view into `build/`, checks the devices of every netlist, characterises the cells, runs `signoff run signoff/marrow.toml`, and compares the bench figures that sign-off does not simulate again with second simulations (`make crosscheck`) |
+| `make test` | runs the unit tests, rebuilds every view into `build/`, checks the devices of every netlist, characterises the cells, routes the block, runs `signoff run signoff/marrow.toml`, and compares the figures that sign-off does not simulate again with second simulations and the Liberty tables (`make crosscheck`) |
 
 `make lib` alone characterises the cells and writes the Liberty files, Verilog models and datasheets into `build/`. It starts one ngspice process per cell and corner, at most `JOBS` at a time (default: the number of cores). `make capacitance CELL=ma_spl_mux2_1 PIN=S` measures one pin's capacitance again, and the next `make lib` reassembles the Liberty files. `doc/characterisation.rst` gives the tables, thresholds and the rules for diffusion inputs.
 
 `make test` never writes the committed views, so sign-off compares them with the rebuilt ones. After you change a schematic or a layout, run `make` and commit the views it updates.
+
+## Routed block
+
+`block/marrow_block.v` is a registered 8-bit two-way select. Seventeen sky130_fd_sc_hd__dfxtp_1 flip-flops hold A, B and the select, eight ma_spl_mux2_1 choose between them, and eight more flip-flops register the result, all on one clock of 4 ns. `make block` places and routes it with OpenROAD-flow-scripts on the sky130hd platform in `build/block/`, reading the committed LEF and Liberty files and the GDS that `make cells` draws. The flow times all three locked corners, each with the kit's hd Liberty of that corner beside ours, and its only seed is fixed (`OR_SEED = 1`). The kit's tap cell stands in columns 14 um apart.
+
+`block/timing.tcl` then writes `build/block/timing.rpt`, which holds the worst slack at each corner and the slowest path through each input pin of the row cells. `make crosscheck` recomputes every row-cell stage of those paths from the Liberty tables (`tools/stage_check.tcl`, within 1 ps), so a table read in the wrong sense or edge shows there.
+
+The signoff `routed` check holds the block to the cells as now drawn, and to Magic and KLayout DRC and to LVS of its GDS. These figures come from `make block JOBS=2` on two cores, which took 2 min 16 s:
+
+| corner | worst setup slack (ns) | worst hold slack (ns) | slowest path through a row cell, slack (ns) |
+|---|---|---|---|
+| tt_025C_1v80 | 2.090 | 0.441 | 3.016 |
+| ss_100C_1v60 | 1.160 | 0.955 | 2.174 |
+| ss_n40C_1v60 | 0.962 | 1.063 | 1.649 |
+
+The worst setup path at every corner runs from an output flip-flop to a port. The block has 78 placed cells (25 flip-flops, 8 ma_spl_mux2_1, 25 port buffers, 4 clock tree cells and 16 taps) and 119 fill cells, and the cells cover 937 um2 of a 1506 um2 core (62 %). The select flip-flop drives all eight S pins, so its net carries 36 fF and its edge is 0.70 ns at ss_n40C_1v60, where S to X rises in 1.03 ns. At tt the flip-flops give A0 and A1 a 54 ps edge, below the tables' first index of 60 ps, so OpenSTA extrapolates those arcs (K1 in `doc/design_review.rst`).
 
 ## Sign-off
 
@@ -65,7 +81,8 @@ Sign-off is `signoff run signoff/marrow.toml`. Its last line gives the verdict, 
 | `cdl/`, `lef/` | generated netlists and abstracts, committed |
 | `char/` | the characteriser, the Liberty assembler, and the Verilog, datasheet and layout picture generators |
 | `lib/`, `verilog/`, `doc/datasheets/` | generated Liberty files of the three corners, Verilog models and datasheets, committed |
-| `tools/` | the device check of every CDL netlist, and the second simulations that check the restore benches' trip point, low level and edges and the datasheet's output levels |
+| `block/` | the routed block's netlist, constraints, flow configuration and timing report script |
+| `tools/` | the device check of every CDL netlist, the second simulations that check the restore benches' trip point, low level and edges and the datasheet's output levels, and the block's row-cell stages against the Liberty tables |
 | `benches/` | ngspice decks and scripts that sign-off runs at every corner: `restore/` (trip point, fight level, rise and fall behind nand2_1), `pair/` (each cell beside its paired hd cell, every pin behind buf_1), `diffusion/` (arcs behind buf_1 against the Liberty tables) and the select arc behind a held input |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the characterisation rules and the datasheets |
