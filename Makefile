@@ -122,7 +122,7 @@ crosscheck: $(BUILT_CDL) $(EXTRACTED) $(BUILT_DATASHEETS) $(BLOCK_RESULTS)/6_fin
 	tclsh tools/trip_check.tcl build/cdl/ma_spl_mux2_1.cdl N NB $(VALUES) restore_mux2_trip tt_025C_1v80
 	tclsh tools/level_check.tcl build/cdl/ma_spl_mux2_1.cdl $(VALUES) tt_025C_1v80
 	tclsh tools/edge_check.tcl build/extracted $(VALUES) tt_025C_1v80
-	tclsh tools/swing_check.tcl build/extracted/ma_spl_mux2_1.spice build/doc/datasheets/ma_spl_mux2_1.md
+	$(foreach cell,$(CELLS),tclsh tools/swing_check.tcl $(cell) build/extracted/$(cell).spice build/doc/datasheets/$(cell).md &&) true
 	tclsh tools/stage_check.tcl build/block/timing.rpt lib
 
 # run one stage and print its time

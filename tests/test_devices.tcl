@@ -30,6 +30,26 @@ set cases {
     {"L at floor" {length_at.cdl} 0 "length_at.cdl: 2 devices"}
     {"restore L just under floor" {restore_under.cdl} 1 "restore_under.cdl:7: XMrestore: restore L 0.49 below restore_length 0.5"}
     {"restore L at floor" {restore_at.cdl} 0 "restore_at.cdl: 4 devices"}
+    {"committed mux2 restore found" {../../../cdl/ma_spl_mux2_1.cdl} 0 "ma_spl_mux2_1: 1 restore device"}
+    {"restore through inverter instance" {clean.cdl} 0 "clean.cdl: mux2: 1 restore device"}
+    {"renamed restore L just under floor" {restore_renamed_under.cdl} 1 "restore_renamed_under.cdl:7: XM7: restore L 0.49 below restore_length 0.5"}
+    {"renamed restore L at floor" {restore_renamed_at.cdl} 0 "restore_renamed_at: 1 restore device"}
+    {"restore with source on the input" {restore_reversed_under.cdl} 1 "restore_reversed_under.cdl:7: M7: restore L 0.49 below restore_length 0.5"}
+    {"restore nets in mixed case" {restore_net_case.cdl} 1 "restore_net_case.cdl:7: XM7: restore L 0.49 below restore_length 0.5"}
+    {"restore outside a subcircuit" {restore_top_level.cdl} 1 "restore_top_level.cdl:5: XM7: restore L 0.49 below restore_length 0.5"}
+    {"inverter pMOS is no restore" {inverter_chain.cdl} 0 "inverter_chain: 0 restore devices"}
+    {"restore drain on another net" {restore_other_net.cdl} 0 "restore_other_net: 0 restore devices"}
+    {"restore gate and drain swapped" {restore_swapped.cdl} 0 "restore_swapped: 0 restore devices"}
+    {"restore named but not wired" {restore_named_only.cdl} 1 "restore_named_only.cdl:7: XMrestore: named as a restore pMOS but not wired as one"}
+    {"inverter instance L just under floor" {restore_instance_under.cdl} 1 "restore_instance_under.cdl:11: XM7: restore L 0.49 below restore_length 0.5"}
+    {"inverter instance L at floor" {restore_instance_at.cdl} 0 "restore_instance_at: 1 restore device"}
+    {"inverter instance on another rail" {restore_instance_other_rail.cdl} 0 "restore_instance_other_rail: 0 restore devices"}
+    {"inverter cell from another file" {clean.cdl restore_instance_file.cdl} 1 "restore_instance_file.cdl:5: XM7: restore L 0.49 below restore_length 0.5"}
+    {"cell that contains itself" {restore_recursive.cdl} 1 "restore_recursive.cdl:7: XM7: restore L 0.49 below restore_length 0.5"}
+    {"restore pMOS of another kit" {restore_model_nokit.cdl} 1 "XM7: model nokit__pfet_01v8 not allowed"}
+    {"restore L missing" {garbled_restore_length.cdl} 2 "XM7: no L given"}
+    {"restore inverter with 3 nodes" {garbled_restore_inverter.cdl} 2 "XM2: 3 nodes, a transistor has 4"}
+    {"inverter instance with 5 pins" {garbled_restore_instance.cdl} 2 "x1: 5 pins, cell inv has 6"}
     {"hvt pMOS model" {model_hvt.cdl} 1 "XM2: model sky130_fd_pr__pfet_01v8_hvt not allowed"}
     {"poly resistor" {resistor.cdl} 1 "XR1: model sky130_fd_pr__res_high_po_0p35 not allowed"}
     {"capacitor element" {capacitor.cdl} 1 "C1: element type C not allowed"}

@@ -1,0 +1,7 @@
+** restore_instance_file
+.subckt restore_instance_file A0 S X VGND VNB VPB VPWR
+*.PININFO A0:I S:I X:O VGND:I VNB:I VPB:I VPWR:I
+XM3 net1 S A0 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XM7 net1 X VPWR VPB sky130_fd_pr__pfet_01v8 L=0.49 W=0.42 nf=1 m=1
+x1 net1 X VGND VNB VPB VPWR inv
+.ends

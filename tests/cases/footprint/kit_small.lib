@@ -1,0 +1,29 @@
+/* kit stand-in */
+library ("nokit__tt_025C_1v80") {
+    time_unit : "1ns";
+    capacitive_load_unit (1, "pf");
+    cell ("sky130_fd_sc_hd__mux2_1") {
+        area : 17.5168;
+        cell_footprint : "sky130_fd_sc_hd__mux2";
+        pin ("X") {
+            direction : "output";
+            function : "S&A1 | !S&A0";
+        }
+    }
+    cell ("sky130_fd_sc_hd__mux2_2") {
+        area : 17.5168;
+        cell_footprint:"sky130_fd_sc_hd__mux2" ;
+        pin ("X") {
+            direction : "output";
+            function : "S&A1 | !S&A0";
+        }
+    }
+    cell ("sky130_fd_sc_hd__inv_1") {
+        area : 17.5168;
+        cell_footprint : "sky130_fd_sc_hd__inv";
+        pin ("X") {
+            direction : "output";
+            function : "S&A1 | !S&A0";
+        }
+    }
+}

@@ -1,0 +1,8 @@
+    cell ("ma_spl_mux2_1") {
+        area : 17.5168;
+        cell_footprint : "ma_spl_mux2";
+        pin ("X") {
+            direction : "output";
+            function : "S&A1 | !S&A0";
+        }
+    }
