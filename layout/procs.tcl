@@ -122,19 +122,25 @@ proc layout::net_label {name layer x0 y0 x1 y1} {
     label $name FreeSans 0.2um 0 0 0 c $layer
 }
 
-# a signal pin: an li1 rectangle, labelled whole, that a met1 grid point lies in
-proc layout::pin {name direction x0 y0 x1 y1} {
-    set on_track 0
+# Whether a rectangle holds a met1 grid point with its mcon inside. Edges are
+# compared within 1 nm, because the track sums carry rounding and the layout
+# grid is 5 nm.
+proc layout::holds_grid_point {x0 y0 x1 y1} {
     for {set column 0} {$template::track_offset + $column * $template::track_pitch < $x1} {incr column} {
         for {set row 0} {$template::track_offset + $row * $template::track_pitch < $y1} {incr row} {
             set x [expr {$template::track_offset + $column * $template::track_pitch}]
             set y [expr {$template::track_offset + $row * $template::track_pitch}]
-            if {$x - 0.085 >= $x0 && $x + 0.085 <= $x1 && $y - 0.085 >= $y0 && $y + 0.085 <= $y1} {
-                set on_track 1
+            if {$x - 0.085 >= $x0 - 0.001 && $x + 0.085 <= $x1 + 0.001 && $y - 0.085 >= $y0 - 0.001 && $y + 0.085 <= $y1 + 0.001} {
+                return 1
             }
         }
     }
-    if {!$on_track} {
+    return 0
+}
+
+# a signal pin: an li1 rectangle, labelled whole, that a met1 grid point lies in
+proc layout::pin {name direction x0 y0 x1 y1} {
+    if {![holds_grid_point $x0 $y0 $x1 $y1]} {
         error "layout: pin $name holds no met1 grid point"
     }
     rect locali $x0 $y0 $x1 $y1

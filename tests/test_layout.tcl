@@ -40,6 +40,28 @@ proc expect {title script pattern} {
     }
 }
 
+# pin grid points, without Magic
+source [file join $root layout procs.tcl]
+proc holds {title rectangle expected} {
+    global passed failed
+    set result [layout::holds_grid_point {*}$rectangle]
+    if {$result == $expected} {
+        puts "test_layout: $title ... ok"
+        incr passed
+    } else {
+        puts "test_layout: $title ... FAILED (returned $result)"
+        incr failed
+    }
+}
+holds "mcon exactly on a grid point" {0.085 0.085 0.255 0.255} 1
+holds "edges exactly at the cut on track 7" {2.465 0.765 2.635 0.935} 1
+holds "5 nm short on the right" {0.085 0.085 0.250 0.255} 0
+holds "5 nm short on the left" {0.090 0.085 0.255 0.255} 0
+holds "5 nm short at the top" {0.085 0.085 0.255 0.250} 0
+holds "5 nm short at the bottom" {0.085 0.090 0.255 0.255} 0
+holds "on the grid in x only" {2.465 0.600 2.635 0.760} 0
+holds "mux2 pin A0" {2.645 0.595 2.975 0.935} 1
+
 # check the tools
 if {![file exists $magicrc]} {
     puts "test_layout: no magicrc at $magicrc"
