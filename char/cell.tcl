@@ -18,7 +18,7 @@ proc cell_logic::load {root name} {
         }
         dict set found $key [set ::cell::$key]
     }
-    foreach key {pass_node} {
+    foreach key {pass_node network} {
         dict set found $key [expr {[info exists ::cell::$key] ? [set ::cell::$key] : ""}]
     }
     namespace delete ::cell
@@ -31,7 +31,57 @@ proc cell_logic::load {root name} {
         }
     }
     cell_logic::functions $found
+    if {[dict get $found network] ne ""} {
+        cell_logic::check_network $found
+    }
     return $found
+}
+
+# Value of a pass network node for a vector. The network is a list of
+# {node variable one zero}: the node passes `one` when the variable is 1 and
+# `zero` when it is 0, each another node, an input, VPWR or VGND.
+proc cell_logic::node_value {cell node vector {depth 0}} {
+    if {$node eq "VPWR"} {
+        return 1
+    }
+    if {$node eq "VGND"} {
+        return 0
+    }
+    if {[dict exists $vector $node]} {
+        return [dict get $vector $node]
+    }
+    if {$depth > [llength [dict get $cell network]]} {
+        error "cell: pass network of [dict get $cell name] loops through $node"
+    }
+    foreach row [dict get $cell network] {
+        if {[llength $row] != 4} {
+            error "cell: pass network row '$row' of [dict get $cell name] is not {node variable one zero}"
+        }
+        lassign $row name variable one zero
+        if {$name ne $node} {
+            continue
+        }
+        if {![dict exists $vector $variable]} {
+            error "cell: pass network node $node of [dict get $cell name] selects on $variable, which is no input"
+        }
+        set next [expr {[dict get $vector $variable] ? $one : $zero}]
+        return [cell_logic::node_value $cell $next $vector [expr {$depth + 1}]]
+    }
+    error "cell: pass network of [dict get $cell name] has no node $node"
+}
+
+# The pass node must follow the output over every vector.
+proc cell_logic::check_network {cell} {
+    set output [lindex [dict get $cell outputs] 0]
+    set node [dict get $cell pass_node]
+    if {$node eq ""} {
+        error "cell: [dict get $cell name] has a pass network but no pass node"
+    }
+    foreach vector [cell_logic::vectors [dict get $cell inputs]] {
+        if {[cell_logic::node_value $cell $node $vector] != [cell_logic::value $cell $output $vector]} {
+            error "cell: pass network of [dict get $cell name] gives $node != $output at [join [dict values $vector] {}]"
+        }
+    }
 }
 
 # Output -> Tcl expression over the inputs, from "X = expr; Y = expr".

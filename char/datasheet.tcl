@@ -114,6 +114,43 @@ foreach vector [cell_logic::vectors $inputs] {
 }
 lappend lines ""
 
+# pass network as a decision diagram
+set network [dict get $cell network]
+if {[llength $network]} {
+    set order {}
+    set pins {}
+    set rails {}
+    foreach row $network {
+        lassign $row node variable one zero
+        if {$variable ni $order} {
+            lappend order $variable
+        }
+        foreach child [list $one $zero] {
+            if {$child in $inputs && $child ni $pins} {
+                lappend pins $child
+            } elseif {$child in {VPWR VGND} && $child ni $rails} {
+                lappend rails $child
+            }
+        }
+    }
+    foreach pin $pins {
+        if {$pin ni $order} {
+            lappend order $pin
+        }
+    }
+    set count [expr {[llength $network] + [llength $pins]}]
+    lappend lines "## Pass network" ""
+    lappend lines "The pass network is the binary decision diagram of $output with the variable order [join $order {, }]. It has $count nodes. Each row below is a node that passes its `when 1` child while its variable is high and its `when 0` child while it is low, each through one nfet_01v8_lvt. [expr {[llength $pins] == 1 ? "The node of $pins, whose children are the leaves, is the pin itself." : "The nodes of [join $pins { and }], whose children are the leaves, are the pins themselves."}]"
+    if {[llength $rails]} {
+        lappend lines "" "The leaves 1 and 0 are VPWR and VGND, so a rail drives the network wherever the diagram reaches a leaf directly."
+    }
+    lappend lines "" "| node | variable | when 1 | when 0 |" "|---|---|---|---|"
+    foreach row $network {
+        lappend lines "| [join $row { | }] |"
+    }
+    lappend lines ""
+}
+
 # pins
 set header "| pin | direction | drive |"
 set rule "|---|---|---|"

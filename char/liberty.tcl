@@ -200,7 +200,12 @@ proc liberty::header {corner_name vdd temp} {
 proc liberty::parse {text} {
     regsub -all {/\*.*?\*/} $text " " text
     regsub -all {\\\n} $text " " text
-    set tokens [regexp -all -inline {"(?:[^"\\]|\\.)*"|[A-Za-z0-9_.+\-!&|^*']+|[(){}:;,]} $text]
+    set tokens [regexp -all -inline {"(?:[^"\\]|\\.)*"|[A-Za-z0-9_.+\-!&|^*']+|[(){}:;,]|\S} $text]
+    foreach token $tokens {
+        if {[string length $token] == 1 && ![regexp {[A-Za-z0-9_.+\-!&|^*'(){}:;,]} $token]} {
+            error "liberty: stray character '$token'"
+        }
+    }
     set position 0
     set top [liberty::parse_body $tokens position]
     if {$position != [llength $tokens] || [llength [lindex $top 1]] != 1 || [llength [lindex $top 0]]} {

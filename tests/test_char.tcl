@@ -31,6 +31,19 @@ raises "unknown operator fails" {cell_logic::load $cases tc_operator_1} "*unknow
 raises "diffusion pin that is no input fails" {cell_logic::load $cases tc_diffusion_1} "*diffusion pin C*no input"
 raises "missing description fails" {cell_logic::load $cases tc_absent_1} "*no description*"
 
+# pass networks against the function
+set networks [file join $cases network]
+returns "carry network loads" {dict get [cell_logic::load $networks carry_good] name} carry_good
+returns "rows in another order load" {dict get [cell_logic::load $networks carry_order] name} carry_order
+returns "pass node at A=0 B=1 C=1" {cell_logic::node_value [cell_logic::load $networks carry_good] N {A 0 B 1 C 1}} 1
+returns "committed carry cell loads" {dict get [cell_logic::load $root ma_spl_maj3_1] network} {{N A N1 N0} {N1 B VPWR C} {N0 B C VGND}}
+raises "leaves swapped fail" {cell_logic::load $networks carry_swapped} "*gives N != X at 100"
+raises "loop fails" {cell_logic::load $networks carry_loop} "*loops through*"
+raises "missing node fails" {cell_logic::load $networks carry_missing} "*has no node N0"
+raises "select on no input fails" {cell_logic::load $networks carry_select} "*selects on D, which is no input"
+raises "short row fails" {cell_logic::load $networks carry_short} "*row 'N A N1' *"
+raises "network without a pass node fails" {cell_logic::load $networks carry_no_node} "*no pass node"
+
 # plan and budget
 set runs [plan::runs $mux]
 returns "mux runs" {llength $runs} 440
@@ -176,6 +189,8 @@ returns "lookup between points" {liberty::lookup $table 0.2 0.003} 0.275
 raises "lookup outside the index fails" {liberty::lookup $table 0.31 0.003} "*outside the index*"
 raises "missing semicolon fails" {liberty::read_cell [file join $cases liberty_garbled.lib] tc_buf_1} "*no ';' after area"
 raises "missing cell fails" {liberty::read_cell [file join $cases liberty_small.lib] tc_inv_1} "*has no cell tc_inv_1"
+raises "stray character fails" {liberty::parse {library (x) { area : 3 @ ; }}} "liberty: stray character '@'"
+raises "stray character in a group head fails" {liberty::parse {library (x) { cell (y) = { area : 3 ; } }}} "liberty: stray character '='"
 
 # diffusion bench measures and misses
 returns "bench measures read" {dict get [measures [slurp [file join $cases diffusion_good.txt]] good] c1} 1.2e-10

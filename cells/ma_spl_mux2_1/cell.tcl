@@ -10,6 +10,8 @@ namespace eval ::cell {
     variable diffusion     {A0 A1}
     # restored node of the pass network, labelled in the layout
     variable pass_node     N
+    # pass network as {node variable one zero}, from the root
+    variable network       {{N S A1 A0}}
     variable three_state   {}
     variable clocks        {}
     variable paired        sky130_fd_sc_hd__mux2_1

@@ -20,6 +20,14 @@ Its pass network drives node N, which a restoring inverter and a long-channel re
 | 1 | 1 | 0 | 1 |
 | 1 | 1 | 1 | 1 |
 
+## Pass network
+
+The pass network is the binary decision diagram of X with the variable order S, A1, A0. It has 3 nodes. Each row below is a node that passes its `when 1` child while its variable is high and its `when 0` child while it is low, each through one nfet_01v8_lvt. The nodes of A1 and A0, whose children are the leaves, are the pins themselves.
+
+| node | variable | when 1 | when 0 |
+|---|---|---|---|
+| N | S | A1 | A0 |
+
 ## Pins
 
 | pin | direction | drive | rise / fall capacitance (fF), tt 25 C 1.80 V | rise / fall capacitance (fF), ss 100 C 1.60 V | rise / fall capacitance (fF), ss -40 C 1.60 V |
