@@ -6,6 +6,7 @@ set cases [file join $root tests cases stage]
 set tool [file join $root tools stage_check.tcl]
 source $tool
 source [file join $root tests harness.tcl]
+set stage::verbose 0
 
 set report [slurp [file join $cases report.rpt]]
 set libraries [dict create]

@@ -9,6 +9,8 @@ namespace eval stage {
     # OpenSTA interpolates the same table, so only the report's rounding separates the two
     variable tolerance 0.001
     variable cell_pattern ma_*
+    # print every stage as it is compared
+    variable verbose 1
 }
 
 # Read the paths of an OpenSTA report_checks with input pins, slews and loads.
@@ -143,6 +145,7 @@ proc stage::agree {report table tolerance} {
 # Compare every stage at every locked corner; corners -> library path.
 proc stage::compare {paths libraries} {
     variable tolerance
+    variable verbose
     set agreed 1
     dict for {corner library} $libraries {
         if {![dict exists $paths $corner] || ![llength [dict get $paths $corner]]} {
@@ -153,9 +156,11 @@ proc stage::compare {paths libraries} {
             set group [table $library $cell $input $output $edge]
             set table [value $group $slew $load]
             set note [outside $group $slew $load]
-            puts [format "stage_check: %s %s %s to %s %s at %.1f ps and %.2f fF: report %.1f ps, table %.1f ps%s" \
-                $corner $instance $input $output $edge [expr {$slew * 1000}] [expr {$load * 1000}] \
-                [expr {$delay * 1000}] [expr {$table * 1000}] [expr {$note eq "" ? "" : " (extrapolated: $note)"}]]
+            if {$verbose} {
+                puts [format "stage_check: %s %s %s to %s %s at %.1f ps and %.2f fF: report %.1f ps, table %.1f ps%s" \
+                    $corner $instance $input $output $edge [expr {$slew * 1000}] [expr {$load * 1000}] \
+                    [expr {$delay * 1000}] [expr {$table * 1000}] [expr {$note eq "" ? "" : " (extrapolated: $note)"}]]
+            }
             if {![agree $delay $table $tolerance]} {
                 set agreed 0
             }
