@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 
-CELLS := ma_spl_mux2_1
+CELLS := ma_spl_mux2_1 ma_spl_maj3_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ss_n40C_1v60
 DRIVER := sky130_fd_sc_hd__buf_1
 JOBS ?= $(shell nproc)

@@ -10,6 +10,8 @@ namespace eval char {
     # Diffusion pins are indexed by their own transition behind buf_1. The
     # first value must lie above buf_1's bare edge on the deselected pin at
     # every corner, which is 22 to 44 ps.
+    # A cell whose diffusion pin is slower than that bare sets its own index
+    # (diffusion_slews in its cell.tcl).
     variable diffusion_slews {0.06 0.12 0.3 0.7 1.5}
     variable driver sky130_fd_sc_hd__buf_1
     variable driver_slew 0.05
@@ -56,4 +58,17 @@ proc char::read_text {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# Transition index of an input pin of a cell.
+proc char::pin_slews {cell pin} {
+    variable slews
+    variable diffusion_slews
+    if {$pin ni [dict get $cell diffusion]} {
+        return $slews
+    }
+    if {[dict exists $cell diffusion_slews] && [dict get $cell diffusion_slews] ne ""} {
+        return [dict get $cell diffusion_slews]
+    }
+    return $diffusion_slews
 }

@@ -122,7 +122,7 @@ proc liberty::fragment {cell figures} {
     lappend lines "            max_transition : [liberty::number $char::max_transition];"
     lappend lines "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
     foreach pin [dict get $cell inputs] {
-        set slews [expr {$pin in [dict get $cell diffusion] ? $char::diffusion_slews : $char::slews}]
+        set slews [char::pin_slews $cell $pin]
         lappend lines "            internal_power () \{" "                related_pin : \"$pin\";"
         foreach edge {rise fall} {
             lappend lines {*}[liberty::table ${edge}_power power_outputs_5_5 $slews $char::loads [liberty::grid $figures energy $pin $edge] 16]
@@ -131,7 +131,7 @@ proc liberty::fragment {cell figures} {
     }
     set held [lmap pin [dict get $cell inputs] {expr {$pin in [dict get $cell diffusion] ? $pin : [continue]}}]
     foreach pin [dict get $cell inputs] {
-        set slews [expr {$pin in [dict get $cell diffusion] ? $char::diffusion_slews : $char::slews}]
+        set slews [char::pin_slews $cell $pin]
         lappend lines "            timing () \{"
         set others [lsearch -all -inline -not -exact $held $pin]
         if {[llength $others]} {

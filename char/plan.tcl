@@ -85,10 +85,11 @@ proc plan::runs {cell {capacitance_only {}}} {
             set vector [concat $side [list $pin [expr {$edge eq "rise" ? 0 : 1}]]]
             set common [dict create kind search pin $pin edge $edge vector $vector drive [plan::drives $cell search] \
                             load $first_load load_index 0 output $output]
-            lappend runs [dict merge $common [dict create step fit0 cap 0 slew [lindex $char::diffusion_slews 0]]]
-            lappend runs [dict merge $common [dict create step fit1 cap $char::search_big slew [lindex $char::diffusion_slews end]]]
+            set slews [char::pin_slews $cell $pin]
+            lappend runs [dict merge $common [dict create step fit0 cap 0 slew [lindex $slews 0]]]
+            lappend runs [dict merge $common [dict create step fit1 cap $char::search_big slew [lindex $slews end]]]
             foreach step {newton1 newton2} {
-                foreach slew $char::diffusion_slews index [plan::indices $char::diffusion_slews] {
+                foreach slew $slews index [plan::indices $slews] {
                     lappend runs [dict merge $common [dict create step $step slew $slew slew_index $index]]
                 }
             }
@@ -97,7 +98,7 @@ proc plan::runs {cell {capacitance_only {}}} {
 
     # timing, every side state, every grid point
     foreach pin $inputs {
-        set slews [expr {$pin in [dict get $cell diffusion] ? $char::diffusion_slews : $char::slews}]
+        set slews [char::pin_slews $cell $pin]
         foreach state [cell_logic::side_states $cell $pin $output] {
             lassign $state side sense
             foreach edge {rise fall} {

@@ -44,6 +44,23 @@ raises "select on no input fails" {cell_logic::load $networks carry_select} "*se
 raises "short row fails" {cell_logic::load $networks carry_short} "*row 'N A N1' *"
 raises "network without a pass node fails" {cell_logic::load $networks carry_no_node} "*no pass node"
 
+# transition index of each pin
+proc search_slews {runs pin} {
+    set found {}
+    foreach run $runs {
+        if {[dict get $run kind] eq "search" && [dict get $run pin] eq $pin && [dict get $run step] eq "newton1"} {
+            lappend found [dict get $run slew]
+        }
+    }
+    return [lsort -unique -real $found]
+}
+returns "gate pin takes the gate index" {char::pin_slews [cell_logic::load $root ma_spl_maj3_1] A} $char::slews
+returns "diffusion pin takes the library's index" {char::pin_slews $mux A0} $char::diffusion_slews
+returns "diffusion pin takes its cell's own index" {char::pin_slews [cell_logic::load $root ma_spl_maj3_1] C} {0.1 0.2 0.4 0.8 1.5}
+returns "a cell's own index reaches the plan" \
+    {search_slews [plan::runs [cell_logic::load $root ma_spl_maj3_1]] C} \
+    {0.1 0.2 0.4 0.8 1.5}
+
 # plan and budget
 set runs [plan::runs $mux]
 returns "mux runs" {llength $runs} 440

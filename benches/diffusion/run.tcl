@@ -44,9 +44,10 @@ proc middle {values index} {
 }
 
 # Points by name: {diffusion slew, gate slew, load}, ns and pF.
+set diffusion_index [char::pin_slews $cell [lindex [dict get $cell diffusion] 0]]
 set points [dict create \
-    grid [list [lindex $char::diffusion_slews $grid_slew_index] [lindex $char::slews $grid_slew_index] [lindex $char::loads $grid_load_index]] \
-    between [list [middle $char::diffusion_slews $grid_slew_index] [middle $char::slews $grid_slew_index] [middle $char::loads $grid_load_index]]]
+    grid [list [lindex $diffusion_index $grid_slew_index] [lindex $char::slews $grid_slew_index] [lindex $char::loads $grid_load_index]] \
+    between [list [middle $diffusion_index $grid_slew_index] [middle $char::slews $grid_slew_index] [middle $char::loads $grid_load_index]]]
 
 # Deck with every input: buf_1 and a net capacitance on diffusion pins, an ideal ramp on the others.
 proc deck_text {cases} {

@@ -1,0 +1,23 @@
+# ma_spl_maj3_1 cell description
+
+namespace eval ::cell {
+    variable name          ma_spl_maj3_1
+    variable ports         {A B C VGND VNB VPB VPWR X}
+    variable inputs        {A B C}
+    variable outputs       {X}
+    variable function      {X = (A & B) | (A & C) | (B & C)}
+    # C reaches the sources of the pass network; A and B drive gates only
+    variable diffusion     {C}
+    # C carries four pass-device diffusions, so buf_1's bare edge on it reaches
+    # 69 ps at ss_n40C_1v60 and the index starts above that
+    variable diffusion_slews {0.1 0.2 0.4 0.8 1.5}
+    # restored node of the pass network, labelled in the layout
+    variable pass_node     N
+    # pass network as {node variable one zero}, from the root; BDD order A, B, C,
+    # with the node of C taken as the pin and the leaves on the rails
+    variable network       {{N A N1 N0} {N1 B VPWR C} {N0 B C VGND}}
+    variable three_state   {}
+    variable clocks        {}
+    variable paired        sky130_fd_sc_hd__maj3_1
+    variable sites         23
+}

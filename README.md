@@ -11,8 +11,11 @@ Every cell draws an hvtp band along VPWR (y = 2.34 to 2.72 um), because every hd
 | cell | function | paired hd cell | sites | area um2 (hd) | devices (hd) | state |
 |---|---|---|---|---|---|---|
 | ma_spl_mux2_1 | X = S ? A1 : A0 | mux2_1 | 14 | 17.52 (11.26) | 9, 11 drawn (12) | drawn, LVS and DRC clean, characterised at the three corners, restore and diffusion benches pass, routed in the block |
+| ma_spl_maj3_1 | X = MAJ(A, B, C) | maj3_1 | 23 | 28.78 (10.01) | 15, 19 drawn (14) | drawn, LVS and DRC clean, characterised at the three corners, diffusion bench and restore levels pass, routed in the block; the cold rise over mismatch and the slowest arc are open |
 
 ma_spl_mux2_1 has two nfet_01v8_lvt fingers of 0.5 um in each pass device, an nfet_01v8_lvt pull-down of 1.5 um against a pfet_01v8 of 0.42 um in the restoring inverter, and an output inverter of 0.65 um each.
+
+ma_spl_maj3_1 maps the carry's decision diagram (order A, B, C) onto six nfet_01v8_lvt pass devices, with its leaves on VPWR and VGND, so only C reaches a source. The two C devices and the two root devices are two fingers of 0.5 um, and the two rail devices one finger. Its restoring pull-down is one unfolded nfet_01v8_lvt of 2.0 um, because the pass node charges through two devices in series.
 
 The other cells, the adder slice and the studies are listed in `signoff/pending` until they are built. Each characterised cell has a datasheet in `doc/datasheets/`.
 
@@ -36,6 +39,18 @@ At the datasheet's point (150 ps input transition, 6 fF), the characterised dela
 
 Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 405 to 626 ps (sigma 56 ps), against the 811 ps bound of row `restore_mux2_rise_mismatch`. Rises are slowest cold, and at the fs -40 C cross corner, which the specification does not name, the rise is 608 ps against mux2_1's 204 ps (see `doc/design_review.rst`, R8).
 
+### ma_spl_maj3_1 at the locked corners
+
+These figures come from the same run. The rise and fall are C to X with C driven by nand2_1 and 5 fF on X, the slower of the two pass paths (A high and B low, then A low and B high), beside sky130_fd_sc_hd__maj3_1 driven the same way in the same deck. The last column compares the slowest arc of each cell with every pin behind buf_1 (`pair_maj3`).
+
+| corner | trip point (V) | low level (V) | least margin (V) | rise / fall (ps) | maj3_1 rise / fall (ps) | slowest arc (ps) | over maj3_1's |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.664 | 0.108 | 0.546 | 128 / 288 | 180 / 399 | 342 | 0.90 |
+| ss_100C_1v60 | 0.636 | 0.114 | 0.522 | 345 / 488 | 302 / 692 | 577 | 0.88 |
+| ss_n40C_1v60 | 0.639 | 0.054 | 0.585 | 708 / 454 | 306 / 791 | 1019 | 1.35 |
+
+Its falls are faster than maj3_1's at every corner, and its rises are slower at both ss corners. At ss_n40C_1v60, 2 of 30 mismatch samples of the C rise exceed the 893 ps bound (893.3 and 956.4 ps), and A and B to X rising exceed maj3_1's slowest arc. Both rows stand in `signoff/pending` (review rows M2 and M3).
+
 ## Setting up and building
 
 You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`, with `PDK=sky130A`), OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), and these tools on your PATH: Magic, xschem, Netgen, ngspice, KLayout, Icarus Verilog, Yosys, OpenROAD, tclsh 8.6 with tcllib, GNU make, patch, and `signoff`, the sign-off command of this project. xschem needs a `~/.xschem` folder, which `.ci/run` creates.
@@ -53,19 +68,19 @@ Two commands do all the work on a fresh machine:
 
 ## Routed block
 
-`block/marrow_block.v` is a registered 8-bit two-way select. Seventeen sky130_fd_sc_hd__dfxtp_1 flip-flops hold A, B and the select, eight ma_spl_mux2_1 choose between them, and eight more flip-flops register the result, all on one clock of 4 ns. `make block` places and routes it with OpenROAD-flow-scripts on the sky130hd platform in `build/block/`, reading the committed LEF and Liberty files and the GDS that `make cells` draws. The flow times all three locked corners, each with the kit's hd Liberty of that corner beside ours, and its only seed is fixed (`OR_SEED = 1`). The kit's tap cell stands in columns 14 um apart.
+`block/marrow_block.v` holds a registered 8-bit two-way select and a registered carry chain. Nineteen sky130_fd_sc_hd__dfxtp_1 flip-flops hold A, B, the select and two carry-ins. Eight ma_spl_mux2_1 choose between A and B, and eight ma_spl_maj3_1 form the carries of A plus B, in two nibbles that each start from their own carry-in, as the halves of a carry-select adder do. Sixteen more flip-flops register the results, all on one clock of 4 ns. `make block` places and routes it with OpenROAD-flow-scripts on the sky130hd platform in `build/block/`, reading the committed LEF and Liberty files and the GDS that `make cells` draws. The flow times all three locked corners, each with the kit's hd Liberty of that corner beside ours, and its only seed is fixed (`OR_SEED = 1`). The kit's tap cell stands in columns 14 um apart.
 
 `block/timing.tcl` then writes `build/block/timing.rpt`, which holds the worst slack at each corner and the slowest path through each input pin of the row cells. `make crosscheck` recomputes every row-cell stage of those paths from the Liberty tables (`tools/stage_check.tcl`, within 1 ps), so a table read in the wrong sense or edge shows there.
 
-The signoff `routed` check holds the block to the cells as now drawn, and to Magic and KLayout DRC and to LVS of its GDS. These figures come from `make block JOBS=2` on two cores, which took 2 min 16 s:
+The signoff `routed` check holds the block to the cells as now drawn, and to Magic and KLayout DRC and to LVS of its GDS. These figures come from `make block` on eight cores, which took 2 min 5 s:
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | slowest path through a row cell, slack (ns) |
 |---|---|---|---|
-| tt_025C_1v80 | 2.090 | 0.441 | 3.016 |
-| ss_100C_1v60 | 1.160 | 0.955 | 2.174 |
-| ss_n40C_1v60 | 0.962 | 1.063 | 1.649 |
+| tt_025C_1v80 | 2.043 | 0.462 | 2.210 |
+| ss_100C_1v60 | 0.619 | 0.992 | 0.619 |
+| ss_n40C_1v60 | 0.478 | 0.993 | 0.478 |
 
-The worst setup path at every corner runs from an output flip-flop to a port. The block has 78 placed cells (25 flip-flops, 8 ma_spl_mux2_1, 25 port buffers, 4 clock tree cells and 16 taps) and 119 fill cells, and the cells cover 937 um2 of a 1506 um2 core (62 %). The select flip-flop drives all eight S pins, so its net carries 36 fF and its edge is 0.70 ns at ss_n40C_1v60, where S to X rises in 1.03 ns. At tt the flip-flops give A0 and A1 a 54 ps edge, below the tables' first index of 60 ps, so OpenSTA extrapolates those arcs (K1 in `doc/design_review.rst`).
+At both ss corners the worst setup path is the upper nibble's carry chain, and at tt it runs from an output flip-flop to its port. The block has 127 placed cells (35 flip-flops, 16 row cells, 39 port buffers, 7 clock tree cells and 30 taps) and 196 fill cells, and the cells cover 1513 um2 of a 2500 um2 core (61 %). The select flip-flop drives all eight S pins, so S to X is the slowest mux arc at every corner. Where a flip-flop drives A0 or A1, or a carry drives the next C, the edge can lie below the first index of the diffusion tables, and OpenSTA extrapolates (K1 in `doc/design_review.rst`).
 
 ## Sign-off
 
