@@ -39,7 +39,7 @@ Every cell carries a footprint of its own (``ma_spl_mux2`` for ``ma_spl_mux2_1``
 Diffusion inputs
 ----------------
 
-A diffusion input is any input pin that connects to a source or drain, including the drain of a restore pMOS. In ma_spl_mux2_1 these are A0 and A1, and in ma_sphl_ebuf_1 it is A (R4). Every arc that involves such a pin is characterised with sky130_fd_sc_hd__buf_1 driving it, and the Liberty comment of the pin says so. Index 1 is the pin's own 20 % to 80 % transition, reached with a net capacitance added at the pin, and the delay is taken from the pin's 50 % point (L2). The capacitance is found once per corner, pin, edge and index value with the pin deselected, by two fitting runs at 0 and 100 fF and two Newton steps. buf_1 alone must give the deselected pin an edge faster than the first index at every corner, because the search cannot add a negative capacitance. A cell whose diffusion pin is slower than that sets its own index in its description. ma_spl_maj3_1 does so for C (0.1, 0.2, 0.4, 0.8 and 1.5 ns), because C carries the diffusion of both C pass devices and buf_1 alone gave it 69 ps at ss_n40C_1v60 in its first drawing (M1).
+A diffusion input is any input pin that connects to a source or drain, including the drain of a restore pMOS. In ma_spl_mux2_1 these are A0 and A1, and in ma_sphl_ebuf_1 it is A (R4). Every arc that involves such a pin is characterised with sky130_fd_sc_hd__buf_1 driving it, and the Liberty comment of the pin says so. Index 1 is the pin's own 20 % to 80 % transition, reached with a net capacitance added at the pin, and the delay is taken from the pin's 50 % point (L2). The capacitance is found once per corner, pin, edge and index value with the pin deselected, by two fitting runs at 0 and 100 fF and two Newton steps. buf_1 alone must give the deselected pin an edge faster than the first index at every corner, because the search cannot add a negative capacitance. A cell whose diffusion pin is slower than that sets its own index in its description. ma_spl_maj3_1 does so for C (0.13, 0.25, 0.45, 0.85 and 1.5 ns), because C carries the diffusion of both C pass devices and a met1 run, and buf_1 alone gives it 113 ps at ss_n40C_1v60 (M1).
 
 Every diffusion input that stays static during an arc is held through buf_1 as well, because the pass node charges and discharges through its driver (R1). The tables therefore cover drivers at least as strong as buf_1. The arcs check drives the switching pin from an ideal ramp and holds static pins with ideal sources, so these arcs stand on pending rows that start with 'tool:', and ``benches/diffusion`` re-simulates them behind buf_1 at a grid point and halfway to the next point, within 5 % or 2 ps (row ``diffusion_mux2_arcs``).
 

@@ -30,8 +30,8 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - O4, B5
      - MAJ(A, B, C) needs 10 nFETs in two strips, 11 to 14 sites against maj3_1's 8.
      - medium
-     - Cell area comes from the stick diagram. The hd area is a comparison, never a limit. ma_spl_maj3_1 has 10 pass fingers in one strip that breaks once, and with its inverters, restore and output it takes 23 sites.
-     - The README cell table and the Area section of each datasheet: ma_spl_mux2_1 takes 14 sites against mux2_1's 9, and ma_spl_maj3_1 takes 23 against maj3_1's 8.
+     - Cell area comes from the stick diagram. The hd area is a comparison, never a limit. ma_spl_maj3_1 has 12 pass fingers in one strip, and with its inverters, restore and output it takes 26 sites.
+     - The README cell table and the Area section of each datasheet: ma_spl_mux2_1 takes 14 sites against mux2_1's 9, and ma_spl_maj3_1 takes 26 against maj3_1's 8.
    * - O5
      - The chain study had nothing to set, because every cell restores its own output.
      - medium
@@ -158,28 +158,53 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - None. The datasheet gives both.
      - ``doc/datasheets/ma_spl_mux2_1.md`` and the energy items of the arcs check.
    * - K1
-     - In the routed block, flip-flops drive A0 and A1 of ma_spl_mux2_1 with edges of 30 ps at tt and 51 to 54 ps at both ss corners, below the first index (60 ps) of the diffusion tables, and a carry drives the next C of ma_spl_maj3_1 with 83 to 85 ps at tt, below that cell's first index (100 ps). OpenSTA extrapolates those arcs (``make block``, ``build/block/timing.rpt``).
+     - In the first routed block, with ma_spl_mux2_1 alone, flip-flops drove A0 and A1 with a 54 ps edge at tt, below the first index (60 ps) of the diffusion tables. In the present block those nets also drive A and B of ma_spl_maj3_1, and their edges are 75 to 85 ps, but a carry drives the next C with 94 to 98 ps at tt, below that cell's first index (130 ps). OpenSTA extrapolates such arcs (``make block``, ``build/block/timing.rpt``).
      - medium
      - None yet. The first index is the pin's own edge behind buf_1, and a driver stronger than buf_1 gives a faster one. A lower first index needs a negative net capacitance in the search (M1).
      - ``tools/stage_check.tcl`` in ``make crosscheck``, which recomputes each stage with the same extrapolation and marks it in its log.
    * - M1
      - Pin C of ma_spl_maj3_1 carries the diffusion of both C pass devices, so buf_1 alone already gives it a 69 ps edge at ss_n40C_1v60 (first drawing, 19 sites). That is above the library's first diffusion index of 60 ps, and the net capacitance search failed there.
      - medium
-     - A cell may set its own diffusion index in its description. ma_spl_maj3_1 uses 0.1, 0.2, 0.4, 0.8 and 1.5 ns, and the search lands within 1 % at every point and corner.
+     - A cell may set its own diffusion index in its description. The drawn cell's C reaches 113 ps with buf_1 alone, so ma_spl_maj3_1 uses 0.13, 0.25, 0.45, 0.85 and 1.5 ns, and the search lands within 1 % at every point and corner.
      - ``tests/test_char.tcl`` (the pin's own index reaches the plan), and ``make lib``.
    * - M2
      - In the first drawing, with 0.5 um C pass devices and a 1.5 um pull-down, C to X rising behind nand2_1 at ss_n40C_1v60 took 864 ps (A high, B low) and 885 ps (A low, B high) against 893 ps. Over 30 mismatch samples, 9 were over and the worst took 1298 ps (``signoff sim`` of ``restore_maj3_edge``, run once outside CI).
      - high
-     - Partly fixed. The C pass devices are two fingers of 0.5 um, and the restoring pull-down is one unfolded nfet_01v8_lvt of 2.0 um, so the cell grew from 19 to 23 sites and the nominal rise is 708 ps. The edge deck drives both pass paths and keeps the slower, and 2 of its 30 samples are still over 893 ps (893.3 and 956.4 ps).
-     - Rows ``restore_maj3_rise`` and ``restore_maj3_fall`` pass. Row ``restore_maj3_rise_mismatch`` is on ``signoff/pending``.
+     - The C pass devices became two fingers of 0.5 um and the pull-down 2.0 um (23 sites), which gave 708 ps with 2 of 30 samples still over (893.3 and 956.4 ps). The root devices then became three fingers, the pull-down 2.5 um and the output pMOS two fingers of 0.5 um (26 sites). The edge deck drives both pass paths and keeps the slower.
+     - Rows ``restore_maj3_rise``, ``restore_maj3_fall`` and ``restore_maj3_rise_mismatch``.
    * - M3
-     - A and B to X rising at ss_n40C_1v60 are slower than maj3_1's slowest arc. At 50 ps and 5 fF the Liberty gives 907 and 923 ps against maj3_1's 893 ps (C to X falling), while ma_spl_maj3_1's falls are 453 to 569 ps.
+     - Behind buf_1 with 5 fF, B to X rising at ss_n40C_1v60 takes 946.5 ps and A to X 864.8 ps, against 893 ps, maj3_1's slowest arc in the kit's Liberty at 50 ps and 5 fF, and 1.26 times maj3_1's slowest arc behind buf_1 in the same deck. At 50 ps the Liberty gives 822 and 835 ps, because buf_1 gives B and A a slower edge than 50 ps. ma_spl_maj3_1's falls are faster than maj3_1's at both ss corners.
      - medium
-     - None yet. In a resized copy of the first drawing's extracted netlist (C devices at 1.0 um, ideal 150 ps ramp on A, B high, C low, 6 fF), A to X rising took 823 ps with a 1.5 um pull-down and 923 ps with 2.0 um, and a 1.0 um rail device left it at 823 ps. So the smaller pull-down speeds these arcs, but it costs the C path its mismatch margin (M2).
-     - Row ``pair_maj3_slowest``, on ``signoff/pending``.
+     - None yet. In a resized copy of the first drawing's extracted netlist (C devices at 1.0 um, ideal 150 ps ramp on A, B high, C low, 6 fF), A to X rising took 823 ps with a 1.5 um pull-down and 923 ps with 2.0 um, and a 1.0 um rail device left it at 823 ps. The larger pull-down that the C path needs for its mismatch margin (M2) slows these arcs.
+     - Row ``pair_maj3_slowest``, on ``signoff/pending``, and the stretch row ``pair_maj3_worst``.
    * - M4
      - In the first routed block with ma_spl_maj3_1, the router left met1 shorts between each carry net and the next cell's B run. Pin C's grid point lay between the cell's own N run (y 0.765 to 0.905 um) and its B run (y 1.45 to 1.615 um), 0.14 um from each, so a wire out of C could neither pass on met1 nor clear the B run.
      - high
      - The B run moved up to y 1.70 to 1.84 um. The detailed router then ends with no violation.
      - The routed check of ``signoff run`` (DRC and LVS of the block's GDS), and ``make block``.
+   * - T1
+     - ``tools/check_devices.tcl`` found the restore pMOS by its instance name, so a restore device named otherwise escaped the length floor.
+     - medium
+     - It finds the restore by its connection: a pfet_01v8 from VPWR to an inverter's input whose gate is that inverter's output. A device named as a restore but not wired as one is a violation.
+     - ``tests/test_devices.tcl`` (a renamed restore at 0.49 and 0.5 um, an inverter pMOS, swapped gate and drain, another net, an inverter inside an instance).
+   * - T2
+     - Only ``layout::pin`` held a signal pin to the met1 grid, and signoff's lef check does not judge track access, so a pin drawn another way would pass until the router met it. ``layout::pin`` also compared edges without tolerance and refused some pins exactly on the cut.
+     - medium
+     - A unit test reads every committed LEF and fails when a signal pin holds no grid point with its mcon inside. ``layout::pin`` compares within 1 nm.
+     - ``tests/test_lef_pins.tcl`` (5 nm short on each side, one axis only, garbled input) and ``tests/test_layout.tcl``.
+   * - T3
+     - The sky130hd flow sets MATCH_CELL_FOOTPRINT, so a cell that shares a kit footprint can be swapped for a kit cell by timing repair.
+     - high
+     - Every cell's footprint is its name without the drive suffix, and a test fails on a missing, doubled or kit footprint.
+     - ``tests/test_footprint.tcl`` on every committed Liberty file.
+   * - T4
+     - ``tools/swing_check.tcl`` knew only the mux function, and ``char/liberty.tcl`` dropped characters it could not read.
+     - low
+     - The level check takes the cell's function and pass node from its description, and the Liberty reader refuses a stray character.
+     - ``tests/test_swing_check.tcl`` and ``tests/test_char.tcl``.
+   * - M5
+     - At 50 ps and 5 fF at tt, a rise and a fall of X take 80, 92 and 49 fJ from A, B and C, against 27, 24 and 27 fJ for maj3_1 in the kit's Liberty, because the pass node fights the restore pMOS and the pull-down and output devices are large.
+     - low
+     - None. The datasheet gives both at 150 ps and 6 fF.
+     - ``doc/datasheets/ma_spl_maj3_1.md`` and the energy items of the arcs check.
 

@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] procs.tcl]
 namespace eval layout {
 
-begin ma_spl_maj3_1 23
+begin ma_spl_maj3_1 26
 
 # B inverter: B to BB
 diffusion ndiff 0.20 0.235 0.92 0.655
@@ -15,171 +15,182 @@ diffusion_contact pdiff 0.345 {1.61}
 wire locali 0.26 1.53 0.43 2.72
 diffusion_contact ndiff 0.775 {0.36}
 diffusion_contact pdiff 0.775 {1.61}
-wire locali 0.69 0.28 0.86 2.2
+wire locali 0.69 0.28 0.86 2.325
 poly_contact 0.37 1.0 vertical
 
 # A inverter: A to AB, nMOS on the VGND end of the pass strip
 # The A gate sits 0.425 um from the first lvt gate, because a standard and an
 # lvt channel on one diffusion need 0.415 um between them.
-diffusion ndiff 1.19 0.37 1.75 0.79
-diffusion pdiff 1.19 1.485 1.91 1.905
-gate 1.55 0.24 2.325 0.15
-diffusion_contact ndiff 1.335 {0.41}
-diffusion_contact pdiff 1.335 {1.61}
-wire locali 1.25 0.33 1.42 1.86
-diffusion_contact pdiff 1.765 {1.61}
-via_li 1.765 1.695
-wire metal1 1.62 1.58 1.91 2.72
+diffusion ndiff 1.31 0.37 1.87 0.79
+diffusion pdiff 1.31 1.485 2.03 1.905
+gate 1.67 0.24 2.395 0.15
+diffusion_contact ndiff 1.455 {0.41}
+diffusion_contact pdiff 1.455 {1.61}
+wire locali 1.37 0.33 1.54 1.86
+diffusion_contact pdiff 1.885 {1.61}
+via_li 1.885 1.695
+wire metal1 1.74 1.58 2.03 2.72
 
-# pass strip, every device but the rail ones in two fingers:
-# VGND | BB | N0 | AB | N | AB | N0 | B | C | B | N0 || N1 | BB | C | BB | N1 | A | N | A | N1 | B | VPWR
-# It sits 0.37 um up so that its lvtn keeps 0.19 um from the VGND edge. N0 and
-# N1 each meet five devices, an odd number, so one unbroken strip cannot hold
-# them all, and the diffusion breaks between N0 and N1.
-diffusion ndiff 1.75 0.37 4.205 0.87
-diffusion ndiff 4.475 0.37 6.915 0.87
-foreach x {2.125 2.555 2.985 3.415 3.845 4.835 5.265 5.695 6.125 6.555} {
+# pass strip, root devices in three fingers and C devices in two:
+# VGND | BB | N0 | B | C | B | N0 | AB | N | AB | N0 | AB | N | A | N1 | A | N | A | N1 | BB | C | BB | N1 | B | VPWR
+# It sits 0.37 um up so that its lvtn keeps 0.19 um from the VGND edge, and it
+# starts at x 2.03 so that the first C contact falls on the met1 grid column at
+# x 2.89, where the C pin is. N0 and N1 each meet six fingers, so one unbroken
+# strip holds every device.
+diffusion ndiff 1.87 0.37 7.335 0.87
+for {set index 0} {$index < 12} {incr index} {
+    set x [expr {2.245 + 0.43 * $index}]
     lvt [expr {$x - 0.075}] 0.37 [expr {$x + 0.075}] 0.87
 }
 
 # contacts, N and C high and the rest low
-diffusion_contact ndiff 1.91 {0.41}
-wire locali 1.825 0 1.995 0.66
-foreach x {2.34 3.20 4.06 4.62 5.48 6.34} {
+diffusion_contact ndiff 2.03 {0.41}
+wire locali 1.945 0 2.115 0.66
+foreach x {2.46 3.32 4.18 5.04 5.90 6.76} {
     diffusion_contact ndiff $x {0.41}
 }
-foreach x {2.77 3.63 5.05 5.91} {
+foreach x {2.89 3.75 4.61 5.47 6.33} {
     diffusion_contact ndiff $x {0.66} horizontal
 }
-diffusion_contact ndiff 6.77 {0.41}
-wire locali 6.685 0.33 6.855 2.72
+diffusion_contact ndiff 7.19 {0.41}
 
 # N0 and N1 joined under the strip
-wire locali 2.255 0.255 4.145 0.425
-wire locali 4.535 0.255 6.425 0.425
-
-# C joined over the break
-wire locali 3.465 0.83 5.215 1.0
+wire locali 2.375 0.255 4.265 0.425
+wire locali 4.955 0.255 6.845 0.425
 
 # first BB gate, contact clear of the A inverter pMOS
 # Contacts above the npc band sit at y 1.80 or higher, so that their own NPC
 # keeps 0.27 um from the band's (npc.2).
-gate 2.125 0.24 1.965 0.15
-wire poly 2.05 1.635 2.475 1.965
-poly_contact 2.34 1.80 vertical
+gate 2.245 0.24 1.965 0.15
+wire poly 2.17 1.635 2.595 1.965
+poly_contact 2.46 1.80 vertical
 
-# AB gates bridged over N, fed on li1
-gate 2.555 0.24 1.095 0.15
-gate 2.985 0.24 1.095 0.15
-wire poly 2.48 0.945 3.06 1.095
-poly_contact 2.77 1.165 vertical
-wire locali 1.25 1.0 2.855 1.17
+# B gates bridged over C, fed from above the AB track
+gate 2.675 0.24 1.095 0.15
+gate 3.105 0.24 2.035 0.15
+wire poly 2.60 0.945 3.18 1.095
+poly_contact 3.105 1.90 horizontal
 
-# B gates bridged over C
-# The contact sits above the middle of the npc band to keep 0.17 um of li1
-# from the C bridge. Its NPC still merges with the band's.
-gate 3.415 0.24 1.50 0.15
-gate 3.845 0.24 1.095 0.15
-wire poly 3.34 0.945 3.92 1.095
-wire poly 3.34 0.945 3.55 1.50
-poly_contact 3.415 1.335 vertical
-
-# BB gates bridged over C, fed from above
-gate 4.835 0.24 1.965 0.15
-gate 5.265 0.24 1.095 0.15
-wire poly 4.76 0.945 5.34 1.095
-poly_contact 4.835 1.80 vertical
+# AB gates bridged over N, fed on li1 from the A inverter
+gate 3.535 0.24 1.095 0.15
+gate 3.965 0.24 1.095 0.15
+gate 4.395 0.24 1.095 0.15
+wire poly 3.46 0.945 4.47 1.095
+wire poly 3.585 0.945 3.915 1.39
+poly_contact 3.75 1.255 horizontal
+wire locali 1.37 1.17 3.915 1.34
 
 # A gates bridged over N, joined to the A inverter over the top
-gate 5.695 0.24 2.325 0.15
-gate 6.125 0.24 1.095 0.15
-wire poly 5.62 0.945 6.20 1.095
-wire poly 1.475 2.175 5.77 2.325
-poly_contact 5.61 2.2 vertical
+# The pin contact overlaps the npc band by 10 nm so that its NPC merges with it.
+gate 4.825 0.24 1.095 0.15
+gate 5.255 0.24 2.395 0.15
+gate 5.685 0.24 1.095 0.15
+wire poly 4.75 0.945 5.76 1.095
+wire poly 1.595 2.245 5.33 2.395
+poly_contact 5.27 1.52 horizontal
+
+# BB gates bridged over C, fed from above
+gate 6.115 0.24 1.965 0.15
+gate 6.545 0.24 1.095 0.15
+wire poly 6.04 0.945 6.62 1.095
+poly_contact 6.115 1.80 vertical
 
 # last B gate
-gate 6.555 0.24 1.64 0.15
-wire poly 6.205 1.31 6.63 1.64
-poly_contact 6.34 1.475 vertical
+gate 6.975 0.24 1.58 0.15
+wire poly 6.595 1.31 7.05 1.58
+poly_contact 6.76 1.445 horizontal
 
 # BB over the top to every BB gate
-wire locali 0.69 2.03 4.92 2.2
-wire locali 2.255 1.635 2.425 2.2
-wire locali 4.75 1.635 4.92 2.2
+wire locali 0.69 2.155 6.20 2.325
+wire locali 2.375 1.635 2.545 2.325
+wire locali 6.03 1.635 6.20 2.325
 
 # B on met1 to every B gate
-# The long run sits at y 1.70, high enough that the router can reach C's grid
-# point at (4.25, 1.19) between it and the N run and leave it on met1 or met2.
-wire locali 3.33 1.17 3.50 1.855
-wire locali 6.255 1.31 6.425 1.855
+# The run sits at y 1.83, high enough to keep 0.14 um from a via pad on A's
+# grid point at (5.27, 1.53).
+wire locali 6.675 1.36 6.845 1.985
 via_li 0.37 1.265
-via_li 3.415 1.77
-via_li 6.34 1.77
-wire metal1 0.225 1.15 2.50 1.38
-wire metal1 2.30 1.15 2.50 1.84
-wire metal1 2.30 1.70 6.485 1.84
+via_li 3.105 1.90
+via_li 6.76 1.90
+wire metal1 0.225 1.15 2.40 1.38
+wire metal1 2.20 1.15 2.40 1.97
+wire metal1 2.20 1.83 6.905 1.97
 
-# N on met1 over the strip and the VPWR column
-via_li 2.77 0.745
-via_li 5.91 0.745
-wire metal1 2.625 0.765 7.255 0.905
-net_label N locali 2.605 0.66 2.935 0.83
+# C on met1 between its two contacts
+# The three N contacts lie between the C contacts, so C crosses them on met1.
+via_li 2.89 0.745
+via_li 6.33 0.745
+wire metal1 2.745 0.63 6.475 0.86
+
+# N joined over the strip and carried above the C contact to the pull-down gate
+wire locali 3.585 0.83 5.635 1.0
+wire locali 5.465 0.83 5.635 1.17
+wire locali 5.465 1.0 7.615 1.17
+net_label N locali 3.585 0.83 5.635 1.0
+
+# VPWR end of the strip to the rail on met1, over the N track
+via_li 7.19 0.495
+wire metal1 7.12 0.38 7.335 2.72
 
 # restoring pull-down, one unfolded lvt gate, NB above and VGND below
-diffusion ndiff 7.215 0.135 9.215 0.815
-wire poly 6.99 0.40 9.345 0.55
-wire poly 6.99 0.40 7.14 1.025
-lvt 7.215 0.40 9.215 0.55
-foreach x {7.36 7.79 8.215 8.645 9.07} {
+diffusion ndiff 7.635 0.135 10.135 0.815
+wire poly 7.41 0.40 10.265 0.55
+wire poly 7.41 0.40 7.56 1.025
+lvt 7.635 0.40 10.135 0.55
+foreach x {7.78 8.22 8.665 9.105 9.55 9.99} {
     rect ndiffc [expr {$x - 0.085}] 0.175 [expr {$x + 0.085}] 0.345
     rect ndiffc [expr {$x - 0.085}] 0.605 [expr {$x + 0.085}] 0.775
 }
-wire locali 7.175 0 9.255 0.345
-wire locali 7.175 0.605 9.255 0.775
+wire locali 7.595 0 10.175 0.345
+wire locali 7.595 0.605 10.175 0.775
 
 # N to the pull-down gate, the restore drain and the restoring pMOS gate
-poly_contact 7.11 1.16 vertical
-via_li 7.11 1.08
-wire metal1 6.965 0.765 7.255 1.195
-wire locali 7.025 0.995 7.195 2.415
-poly_contact 7.11 2.25 vertical
-wire poly 6.975 2.245 8.515 2.395
+poly_contact 7.53 1.16 vertical
+wire locali 7.445 0.995 7.615 2.415
+poly_contact 7.53 2.25 vertical
+wire poly 7.395 2.245 8.935 2.395
 
 # restore pMOS and restoring pMOS sharing VPWR, one contact on N
-diffusion pdiff 7.215 1.485 8.80 1.905
-rect poly 7.50 1.355 8.00 2.035
-gate 8.44 1.355 2.395 0.15
-diffusion_contact pdiff 7.36 {1.61}
-wire locali 7.025 1.53 7.445 1.86
-diffusion_contact pdiff 8.225 {1.61}
-wire locali 8.14 1.53 8.31 2.72
-diffusion_contact pdiff 8.655 {1.61}
+diffusion pdiff 7.635 1.485 9.22 1.905
+rect poly 7.92 1.355 8.42 2.035
+gate 8.86 1.355 2.395 0.15
+diffusion_contact pdiff 7.78 {1.61}
+wire locali 7.445 1.53 7.865 1.86
+diffusion_contact pdiff 8.645 {1.61}
+wire locali 8.56 1.53 8.73 2.72
+diffusion_contact pdiff 9.075 {1.61}
 
-# NB to the restore gate from below and to the output gate
-wire poly 7.615 0.995 7.885 1.355
-poly_contact 7.75 1.16 vertical
-wire locali 8.57 0.605 8.74 1.86
-wire locali 7.665 1.075 9.80 1.245
-poly_contact 9.715 1.16 vertical
-wire poly 9.58 0.995 10.005 1.325
+# NB from the pull-down row to the restore gate, the restoring drain and the output gates
+wire poly 8.035 0.995 8.305 1.355
+poly_contact 8.17 1.16 vertical
+wire locali 8.085 0.605 8.255 1.325
+wire locali 8.99 0.605 9.16 1.86
+wire locali 10.005 0.605 10.175 1.245
+wire locali 10.005 1.075 10.72 1.245
+poly_contact 10.635 1.16 vertical
+wire poly 10.50 0.995 10.925 1.325
 
-# output inverter NB to X
-diffusion ndiff 9.57 0.235 10.29 0.885
-diffusion pdiff 9.57 1.485 10.29 2.135
-gate 9.93 0.105 2.265 0.15
-diffusion_contact ndiff 9.715 {0.36}
-wire locali 9.63 0 9.80 0.61
-diffusion_contact pdiff 9.715 {1.865}
-wire locali 9.63 1.785 9.80 2.72
-diffusion_contact ndiff 10.145 {0.335}
-diffusion_contact pdiff 10.145 {1.525 1.865}
-wire locali 10.06 0.255 10.23 2.115
+# output inverter NB to X, pMOS in two fingers with VPWR outside
+diffusion ndiff 10.49 0.235 11.21 0.885
+diffusion pdiff 10.49 1.485 11.64 1.985
+gate 10.85 0.105 2.115 0.15
+gate 11.28 1.175 2.115 0.15
+wire poly 10.775 1.175 11.355 1.325
+diffusion_contact ndiff 10.635 {0.36}
+wire locali 10.55 0 10.72 0.61
+diffusion_contact pdiff 10.635 {1.65}
+wire locali 10.55 1.57 10.72 2.72
+diffusion_contact pdiff 11.495 {1.65}
+wire locali 11.41 1.57 11.58 2.72
+diffusion_contact ndiff 11.065 {0.335}
+diffusion_contact pdiff 11.065 {1.65}
+wire locali 10.98 0.255 11.15 1.90
 
 # pins
-pin A input 5.525 2.035 5.695 2.365
+pin A input 5.105 1.435 5.435 1.615
 pin B input 0.085 0.695 0.52 1.36
-pin C input 4.165 0.83 4.335 1.275
-pin X output 10.06 1.525 10.455 2.115
+pin C input 2.725 0.66 3.055 0.935
+pin X output 10.965 0.995 11.15 1.90
 
 finish
 }

@@ -56,10 +56,10 @@ proc search_slews {runs pin} {
 }
 returns "gate pin takes the gate index" {char::pin_slews [cell_logic::load $root ma_spl_maj3_1] A} $char::slews
 returns "diffusion pin takes the library's index" {char::pin_slews $mux A0} $char::diffusion_slews
-returns "diffusion pin takes its cell's own index" {char::pin_slews [cell_logic::load $root ma_spl_maj3_1] C} {0.1 0.2 0.4 0.8 1.5}
+returns "diffusion pin takes its cell's own index" {char::pin_slews [cell_logic::load $root ma_spl_maj3_1] C} {0.13 0.25 0.45 0.85 1.5}
 returns "a cell's own index reaches the plan" \
     {search_slews [plan::runs [cell_logic::load $root ma_spl_maj3_1]] C} \
-    {0.1 0.2 0.4 0.8 1.5}
+    {0.13 0.25 0.45 0.85 1.5}
 
 # plan and budget
 set runs [plan::runs $mux]

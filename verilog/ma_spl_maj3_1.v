@@ -11,9 +11,9 @@ module ma_spl_maj3_1 (X, A, B, C);
     assign X = (A & B) | (A & C) | (B & C);
 
     specify
-        (A => X) = (0.244, 0.345);
-        (B => X) = (0.275, 0.393);
-        (C => X) = (0.126, 0.328);
+        (A => X) = (0.222, 0.385);
+        (B => X) = (0.256, 0.432);
+        (C => X) = (0.098, 0.356);
     endspecify
 endmodule
 `endcelldefine

@@ -8,9 +8,9 @@ namespace eval ::cell {
     variable function      {X = (A & B) | (A & C) | (B & C)}
     # C reaches the sources of the pass network; A and B drive gates only
     variable diffusion     {C}
-    # C carries four pass-device diffusions, so buf_1's bare edge on it reaches
-    # 69 ps at ss_n40C_1v60 and the index starts above that
-    variable diffusion_slews {0.1 0.2 0.4 0.8 1.5}
+    # C carries the diffusion of both C pass devices and a met1 run, so buf_1
+    # alone gives it a 113 ps edge at ss_n40C_1v60; the index starts above it
+    variable diffusion_slews {0.13 0.25 0.45 0.85 1.5}
     # restored node of the pass network, labelled in the layout
     variable pass_node     N
     # pass network as {node variable one zero}, from the root; BDD order A, B, C,
@@ -19,5 +19,5 @@ namespace eval ::cell {
     variable three_state   {}
     variable clocks        {}
     variable paired        sky130_fd_sc_hd__maj3_1
-    variable sites         23
+    variable sites         26
 }

@@ -174,8 +174,8 @@ N 860 -20 900 -20 {lab=VNB}
 C {lab_pin.sym} 900 -20 2 0 {name=l32 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 580 0 0 {name=Mpass_a1
 L=0.15
-W=1.0
-nf=2
+W=1.5
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -195,8 +195,8 @@ N -540 580 -500 580 {lab=VNB}
 C {lab_pin.sym} -500 580 2 0 {name=l36 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -360 580 0 0 {name=Mpass_a0
 L=0.15
-W=1.0
-nf=2
+W=1.5
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -258,7 +258,7 @@ N 60 340 100 340 {lab=VPB}
 C {lab_pin.sym} 100 340 2 0 {name=l48 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 580 0 0 {name=Min
 L=0.15
-W=2.0
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -279,8 +279,8 @@ N 260 580 300 580 {lab=VNB}
 C {lab_pin.sym} 300 580 2 0 {name=l52 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 440 340 0 0 {name=Mop
 L=0.15
-W=0.65
-nf=1
+W=1.0
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

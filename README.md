@@ -11,11 +11,11 @@ Every cell draws an hvtp band along VPWR (y = 2.34 to 2.72 um), because every hd
 | cell | function | paired hd cell | sites | area um2 (hd) | devices (hd) | state |
 |---|---|---|---|---|---|---|
 | ma_spl_mux2_1 | X = S ? A1 : A0 | mux2_1 | 14 | 17.52 (11.26) | 9, 11 drawn (12) | drawn, LVS and DRC clean, characterised at the three corners, restore and diffusion benches pass, routed in the block |
-| ma_spl_maj3_1 | X = MAJ(A, B, C) | maj3_1 | 23 | 28.78 (10.01) | 15, 19 drawn (14) | drawn, LVS and DRC clean, characterised at the three corners, diffusion bench and restore levels pass, routed in the block; the cold rise over mismatch and the slowest arc are open |
+| ma_spl_maj3_1 | X = MAJ(A, B, C) | maj3_1 | 26 | 32.53 (10.01) | 15, 22 drawn (14) | drawn, LVS and DRC clean, characterised at the three corners, restore and diffusion benches pass, routed in the block; its slowest arc at ss_n40C_1v60 is open |
 
 ma_spl_mux2_1 has two nfet_01v8_lvt fingers of 0.5 um in each pass device, an nfet_01v8_lvt pull-down of 1.5 um against a pfet_01v8 of 0.42 um in the restoring inverter, and an output inverter of 0.65 um each.
 
-ma_spl_maj3_1 maps the carry's decision diagram (order A, B, C) onto six nfet_01v8_lvt pass devices, with its leaves on VPWR and VGND, so only C reaches a source. The two C devices and the two root devices are two fingers of 0.5 um, and the two rail devices one finger. Its restoring pull-down is one unfolded nfet_01v8_lvt of 2.0 um, because the pass node charges through two devices in series.
+ma_spl_maj3_1 maps the carry's decision diagram (order A, B, C) onto six nfet_01v8_lvt pass devices, with its leaves on VPWR and VGND, so only C reaches a source. The two C devices are two fingers of 0.5 um, the two root devices three, and the two rail devices one. Its restoring pull-down is one unfolded nfet_01v8_lvt of 2.5 um and its output pMOS two fingers of 0.5 um, because the pass node charges through two devices in series and its cold rise must hold over mismatch. The pass strip is one diffusion of 12 fingers.
 
 The other cells, the adder slice and the studies are listed in `signoff/pending` until they are built. Each characterised cell has a datasheet in `doc/datasheets/`.
 
@@ -41,15 +41,15 @@ Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 405 to 626 ps (si
 
 ### ma_spl_maj3_1 at the locked corners
 
-These figures come from the same run. The rise and fall are C to X with C driven by nand2_1 and 5 fF on X, the slower of the two pass paths (A high and B low, then A low and B high), beside sky130_fd_sc_hd__maj3_1 driven the same way in the same deck. The last column compares the slowest arc of each cell with every pin behind buf_1 (`pair_maj3`).
+These figures come from the same run. The rise and fall are C to X with C driven by nand2_1 and 5 fF on X, the slower of the two pass paths (A high and B low, then A low and B high), beside sky130_fd_sc_hd__maj3_1 driven the same way in the same deck. The last two columns compare the slowest arc of each cell with every pin behind buf_1 (`pair_maj3`).
 
 | corner | trip point (V) | low level (V) | least margin (V) | rise / fall (ps) | maj3_1 rise / fall (ps) | slowest arc (ps) | over maj3_1's |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.664 | 0.108 | 0.546 | 128 / 288 | 180 / 399 | 342 | 0.90 |
-| ss_100C_1v60 | 0.636 | 0.114 | 0.522 | 345 / 488 | 302 / 692 | 577 | 0.88 |
-| ss_n40C_1v60 | 0.639 | 0.054 | 0.585 | 708 / 454 | 306 / 791 | 1019 | 1.35 |
+| tt_025C_1v80 | 0.652 | 0.101 | 0.541 | 103 / 321 | 180 / 399 | 382 | 1.01 |
+| ss_100C_1v60 | 0.622 | 0.106 | 0.516 | 290 / 543 | 302 / 692 | 615 | 0.93 |
+| ss_n40C_1v60 | 0.632 | 0.050 | 0.582 | 598 / 511 | 306 / 791 | 947 | 1.26 |
 
-Its falls are faster than maj3_1's at every corner, and its rises are slower at both ss corners. At ss_n40C_1v60, 2 of 30 mismatch samples of the C rise exceed the 893 ps bound (893.3 and 956.4 ps), and A and B to X rising exceed maj3_1's slowest arc. Both rows stand in `signoff/pending` (review rows M2 and M3).
+Over 30 mismatch samples at ss_n40C_1v60 the C rise spreads from 486 to 806 ps, against the 893 ps bound of row `restore_maj3_rise_mismatch`. Behind buf_1, B to X rising at ss_n40C_1v60 exceeds 893 ps, maj3_1's slowest arc in the kit's Liberty, and stands in `signoff/pending` (review row M3). In the Liberty files at 50 ps and 5 fF the slowest arcs are 384, 607 and 835 ps at the three corners, against maj3_1's 364, 790 and 893 ps.
 
 ## Setting up and building
 
@@ -72,15 +72,15 @@ Two commands do all the work on a fresh machine:
 
 `block/timing.tcl` then writes `build/block/timing.rpt`, which holds the worst slack at each corner and the slowest path through each input pin of the row cells. `make crosscheck` recomputes every row-cell stage of those paths from the Liberty tables (`tools/stage_check.tcl`, within 1 ps), so a table read in the wrong sense or edge shows there.
 
-The signoff `routed` check holds the block to the cells as now drawn, and to Magic and KLayout DRC and to LVS of its GDS. These figures come from `make block` on eight cores, which took 2 min 5 s:
+The signoff `routed` check holds the block to the cells as now drawn, and to Magic and KLayout DRC and to LVS of its GDS. These figures come from `make block` on eight cores, which took 2 min 31 s:
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | slowest path through a row cell, slack (ns) |
 |---|---|---|---|
-| tt_025C_1v80 | 2.043 | 0.462 | 2.210 |
-| ss_100C_1v60 | 0.619 | 0.992 | 0.619 |
-| ss_n40C_1v60 | 0.478 | 0.993 | 0.478 |
+| tt_025C_1v80 | 2.054 | 0.469 | 2.054 |
+| ss_100C_1v60 | 0.642 | 1.004 | 0.642 |
+| ss_n40C_1v60 | 0.183 | 1.035 | 0.183 |
 
-At both ss corners the worst setup path is the upper nibble's carry chain, and at tt it runs from an output flip-flop to its port. The block has 127 placed cells (35 flip-flops, 16 row cells, 39 port buffers, 7 clock tree cells and 30 taps) and 196 fill cells, and the cells cover 1513 um2 of a 2500 um2 core (61 %). The select flip-flop drives all eight S pins, so S to X is the slowest mux arc at every corner. Where a flip-flop drives A0 or A1, or a carry drives the next C, the edge can lie below the first index of the diffusion tables, and OpenSTA extrapolates (K1 in `doc/design_review.rst`).
+At every corner the worst setup path is the lower nibble's carry chain, from b_reg_0 to co_reg_3. The block has 122 placed cells (35 flip-flops, 16 row cells, 35 port buffers, 6 clock tree cells and 30 taps) and 193 fill cells, and the cells cover 1530 um2 of a 2545 um2 core (60 %). The select flip-flop drives all eight S pins, so S to X is the slowest mux arc at every corner. A carry drives the next C with an edge below that pin's first index at tt, and OpenSTA extrapolates there (K1 in `doc/design_review.rst`).
 
 ## Sign-off
 

@@ -36,9 +36,9 @@ The leaves 1 and 0 are VPWR and VGND, so a rail drives the network wherever the 
 
 | pin | direction | drive | rise / fall capacitance (fF), tt 25 C 1.80 V | rise / fall capacitance (fF), ss 100 C 1.60 V | rise / fall capacitance (fF), ss -40 C 1.60 V |
 |---|---|---|---|---|---|
-| A | input | gate input | 3.65 / 3.66 | 3.57 / 3.57 | 3.47 / 3.47 |
-| B | input | gate input | 4.77 / 4.74 | 4.69 / 4.65 | 4.60 / 4.57 |
-| C | input | diffusion input, characterised behind sky130_fd_sc_hd__buf_1 | 7.04 / 11.84 | 6.72 / 12.09 | 6.28 / 11.14 |
+| A | input | gate input | 4.29 / 4.29 | 4.18 / 4.18 | 4.06 / 4.06 |
+| B | input | gate input | 5.13 / 5.10 | 5.05 / 5.01 | 4.96 / 4.93 |
+| C | input | diffusion input, characterised behind sky130_fd_sc_hd__buf_1 | 8.30 / 13.77 | 7.88 / 14.04 | 7.39 / 12.97 |
 | X | output | restoring inverter | | | |
 
 The capacitance of a diffusion input is that of its selected state, which is the larger.
@@ -47,10 +47,10 @@ The capacitance of a diffusion input is that of its selected state, which is the
 
 | cell | sites | area (um2) |
 |---|---|---|
-| ma_spl_maj3_1 | 23 | 28.78 |
+| ma_spl_maj3_1 | 26 | 32.53 |
 | sky130_fd_sc_hd__maj3_1 | 8 | 10.01 |
 
-ma_spl_maj3_1 takes 2.88 times the area of sky130_fd_sc_hd__maj3_1.
+ma_spl_maj3_1 takes 3.25 times the area of sky130_fd_sc_hd__maj3_1.
 
 ## Output levels
 
@@ -67,15 +67,15 @@ At an input transition of 150 ps and a load of 6.00 fF, beside sky130_fd_sc_hd__
 
 | corner | arc | rise (ps) | sky130_fd_sc_hd__maj3_1 rise (ps) | fall (ps) | sky130_fd_sc_hd__maj3_1 fall (ps) | energy (fJ) | sky130_fd_sc_hd__maj3_1 energy (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt 25 C 1.80 V | A to X | 244 | 200 | 345 | 403 | 67.33 | 26.89 |
-| tt 25 C 1.80 V | B to X | 275 | 199 | 393 | 383 | 81.53 | 23.34 |
-| tt 25 C 1.80 V | C to X | 126 | 211 | 328 | 403 | 42.31 | 27.04 |
-| ss 100 C 1.60 V | A to X | 541 | 359 | 523 | 826 | 54.12 | 20.91 |
-| ss 100 C 1.60 V | B to X | 573 | 347 | 599 | 811 | 65.07 | 19.08 |
-| ss 100 C 1.60 V | C to X | 350 | 370 | 494 | 834 | 35.42 | 22.32 |
-| ss -40 C 1.60 V | A to X | 968 | 356 | 556 | 935 | 49.85 | 19.31 |
-| ss -40 C 1.60 V | B to X | 995 | 355 | 633 | 932 | 60.27 | 18.03 |
-| ss -40 C 1.60 V | C to X | 719 | 364 | 495 | 942 | 31.22 | 20.86 |
+| tt 25 C 1.80 V | A to X | 222 | 200 | 385 | 403 | 81.77 | 26.89 |
+| tt 25 C 1.80 V | B to X | 256 | 199 | 432 | 383 | 93.60 | 23.34 |
+| tt 25 C 1.80 V | C to X | 98 | 211 | 356 | 403 | 49.19 | 27.04 |
+| ss 100 C 1.60 V | A to X | 502 | 359 | 584 | 826 | 64.87 | 20.91 |
+| ss 100 C 1.60 V | B to X | 530 | 347 | 659 | 811 | 74.56 | 19.08 |
+| ss 100 C 1.60 V | C to X | 292 | 370 | 539 | 834 | 41.03 | 22.32 |
+| ss -40 C 1.60 V | A to X | 880 | 356 | 625 | 935 | 60.48 | 19.31 |
+| ss -40 C 1.60 V | B to X | 905 | 355 | 700 | 932 | 69.19 | 18.03 |
+| ss -40 C 1.60 V | C to X | 606 | 364 | 544 | 942 | 36.60 | 20.86 |
 
 ## Source of the figures
 
