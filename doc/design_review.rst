@@ -207,4 +207,9 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - low
      - None. The datasheet gives both at 150 ps and 6 fF.
      - ``doc/datasheets/ma_spl_maj3_1.md`` and the energy items of the arcs check.
+   * - M6
+     - At fs -40 C 1.6 V, which is no locked corner, ma_spl_maj3_1's C to X rise behind nand2_1 is 713 ps against 172 ps for maj3_1 in the same deck, and its fall 389 ps against 305 ps. At sf -40 C it rises in 140 ps and falls in 430 ps, and at fs 100 C it rises in 286 ps. These come from the ``restore_maj3_edge`` deck on the extracted cell, run once outside CI with the cross-corner model sections.
+     - medium
+     - None yet. The specification names no cross corner, so no row holds it.
+     - ``mission:case:cold_cross_corner`` in ``signoff/pending``.
 
