@@ -330,22 +330,28 @@ proc liberty::read_cell {path name} {
     error "liberty: cell $name in $path is not closed"
 }
 
-# Bilinear value of a two-dimensional table at a point inside its indices.
-proc liberty::lookup {table slew load} {
+# Bilinear value of a two-dimensional table at a point inside its indices, or
+# past them with extrapolate set, as OpenSTA extrapolates.
+proc liberty::lookup {table slew load {extrapolate 0}} {
     set slews [liberty::index $table 1]
     set loads [liberty::index $table 2]
     set values [liberty::values $table]
-    lassign [liberty::bracket $slews $slew] i fraction_i
-    lassign [liberty::bracket $loads $load] j fraction_j
+    lassign [liberty::bracket $slews $slew $extrapolate] i fraction_i
+    lassign [liberty::bracket $loads $load $extrapolate] j fraction_j
     set low [expr {[lindex $values $i $j] + $fraction_j * ([lindex $values $i [expr {$j + 1}]] - [lindex $values $i $j])}]
     set high [expr {[lindex $values [expr {$i + 1}] $j] + $fraction_j * ([lindex $values [expr {$i + 1}] [expr {$j + 1}]] - [lindex $values [expr {$i + 1}] $j])}]
     return [expr {$low + $fraction_i * ($high - $low)}]
 }
 
-# Lower index and share of the step to the next one that hold a value.
-proc liberty::bracket {index value} {
+# Lower index and share of the step to the next one that hold a value. Past
+# either end the end step is taken and the share runs below 0 or above 1,
+# which only extrapolate allows.
+proc liberty::bracket {index value {extrapolate 0}} {
     set last [expr {[llength $index] - 2}]
-    if {$value < [lindex $index 0] || $value > [lindex $index end]} {
+    if {$last < 0} {
+        error "liberty: an index of [llength $index] values cannot be interpolated"
+    }
+    if {!$extrapolate && ($value < [lindex $index 0] || $value > [lindex $index end])} {
         error "liberty: $value lies outside the index [join $index {, }]"
     }
     for {set at 0} {$at < $last && $value > [lindex $index [expr {$at + 1}]]} {incr at} {}

@@ -30,18 +30,9 @@ proc footprint::kit {path} {
     return [dict keys $found]
 }
 
-# Parse a Liberty file. Characters outside the reader's tokens fail here,
-# because liberty::parse drops them without a word.
+# Parse a Liberty file; liberty::parse refuses a stray character.
 proc footprint::read_library {path} {
     set text [char::read_text $path]
-    set rest $text
-    regsub -all {/\*.*?\*/} $rest " " rest
-    regsub -all {\\\n} $rest " " rest
-    regsub -all {"(?:[^"\\]|\\.)*"} $rest " " rest
-    regsub -all {[A-Za-z0-9_.+\-!&|^*'(){}:;,\s]+} $rest "" rest
-    if {$rest ne ""} {
-        error "footprint: $path holds characters that the Liberty reader skips: [string range $rest 0 19]"
-    }
     set library [liberty::parse $text]
     if {[lindex $library 0] ne "library"} {
         error "footprint: $path holds a [lindex $library 0] group, not a library"
@@ -135,7 +126,7 @@ returns "first cell without footprint fails" {case first_missing.lib} {{ma_spl_m
 
 # reject unreadable libraries
 raises "missing semicolon fails" {case garbled.lib} "*no ';' after cell_footprint"
-raises "stray character fails" {case stray.lib} "*stray.lib holds characters that the Liberty reader skips: @"
+raises "stray character fails" {case stray.lib} "liberty: stray character '@'"
 raises "unclosed library fails" {case unclosed.lib} "*unclosed group library"
 raises "cell group alone fails" {case not_library.lib} "*holds a cell group, not a library"
 raises "library without cells fails" {case no_cell.lib} "*library marrow__tt_025C_1v80 has no cell"

@@ -271,7 +271,7 @@ returns "ground rail off the grid" {lef::held_point [case_pin on_grid.lef tc_buf
 returns "power and ground pins are not judged" {lsort [lmap pin [lindex [case on_grid.lef] 0 1] {lef::judged $pin}]} {0 0 0 0 1}
 returns "bad second macro fails" {lef::off_grid [case second_macro_bad.lef]} {tc_bad_1/A}
 returns "bad first macro fails" {lef::off_grid [case first_macro_bad.lef]} {tc_bad_1/A}
-returns "MACRO in property definitions is skipped" {lmap macro [case properties.lef] {lindex $macro 0}} {tc_buf_1}
+returns "MACRO in property definitions is not a cell" {lmap macro [case properties.lef] {lindex $macro 0}} {tc_buf_1}
 
 # reject unreadable LEF files
 raises "garbled RECT fails" {case garbled_rect.lef} "*garbled_rect.lef:16: cannot read RECT 'RECT 0.085 0.O85 0.255 0.255 ;'"

@@ -38,7 +38,7 @@ returns "0.99 ps below agrees" {stage::agree 0.35451 0.3555 0.001} 1
 returns "1.01 ps below disagrees" {stage::agree 0.35449 0.3555 0.001} 0
 
 # the same limits through a whole report (line 77 is S to X falling at tt)
-set table [stage::value [stage::table [dict get $libraries tt_025C_1v80] ma_spl_mux2_1 S X v] 0.3369 0.00307]
+set table [liberty::lookup [stage::table [dict get $libraries tt_025C_1v80] ma_spl_mux2_1 S X v] 0.3369 0.00307 1]
 proc at_s {offset} {
     return [edited 77 [format "   0.00307    0.03576 %10.5f    1.17964 v select_7/X (ma_spl_mux2_1)" [expr {$::table + $offset}]]]
 }
@@ -54,16 +54,17 @@ set group [stage::table [dict get $libraries tt_025C_1v80] ma_spl_mux2_1 A0 X v]
 set slews [liberty::index $group 1]
 set loads [liberty::index $group 2]
 set values [liberty::values $group]
-returns "index point read exactly" {format %.6f [stage::value $group 0.06 [lindex $loads 1]]} [format %.6f [lindex $values 0 1]]
+returns "index point read exactly" {format %.6f [liberty::lookup $group 0.06 [lindex $loads 1] 1]} [format %.6f [lindex $values 0 1]]
 set below [expr {[lindex $values 0 1] - 0.5 * ([lindex $values 1 1] - [lindex $values 0 1])}]
-returns "half a step below the first slew" {format %.6f [stage::value $group 0.03 [lindex $loads 1]]} [format %.6f $below]
+returns "half a step below the first slew" {format %.6f [liberty::lookup $group 0.03 [lindex $loads 1] 1]} [format %.6f $below]
 set above [expr {[lindex $values 4 4] + ([lindex $values 4 4] - [lindex $values 4 3])}]
 set past [expr {2 * [lindex $loads 4] - [lindex $loads 3]}]
-returns "a step past the last load" {format %.6f [stage::value $group 1.5 $past]} [format %.6f $above]
+returns "a step past the last load" {format %.6f [liberty::lookup $group 1.5 $past 1]} [format %.6f $above]
 returns "slew below noted" {stage::outside $group 0.0538 0.003} "slew below the index"
 returns "load above noted" {stage::outside $group 0.3 0.06} "load above the index"
 returns "inside notes nothing" {stage::outside $group 0.3 0.003} ""
-raises "one-point index fails" {stage::step {0.06} 0.1} "*cannot be interpolated"
+raises "one-point index fails" {liberty::bracket {0.06} 0.1 1} "*cannot be interpolated"
+raises "point past the index fails without extrapolation" {liberty::lookup $group 0.03 [lindex $loads 1]} "*outside the index*"
 
 # broken reports and libraries
 raises "missing corner fails" {check [string range $report 0 [string first "Corner: ss_n40C_1v60" $report]-1]} \

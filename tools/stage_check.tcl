@@ -99,31 +99,6 @@ proc stage::table {library cell input output edge} {
     return [lindex $found 0]
 }
 
-# Index step that holds a value, and the value's share of it. Past either end the
-# end step is taken and the share runs below 0 or above 1, as OpenSTA extrapolates.
-proc stage::step {index value} {
-    set last [expr {[llength $index] - 2}]
-    if {$last < 0} {
-        error "an index of [llength $index] values cannot be interpolated"
-    }
-    for {set at 0} {$at < $last && $value > [lindex $index [expr {$at + 1}]]} {incr at} {}
-    set low [lindex $index $at]
-    set high [lindex $index [expr {$at + 1}]]
-    return [list $at [expr {($value - $low) / ($high - $low)}]]
-}
-
-# Bilinear value of a delay table, extrapolated past its indices.
-proc stage::value {table slew load} {
-    set values [liberty::values $table]
-    lassign [step [liberty::index $table 1] $slew] i x
-    lassign [step [liberty::index $table 2] $load] j y
-    set next_i [expr {$i + 1}]
-    set next_j [expr {$j + 1}]
-    set low [expr {[lindex $values $i $j] + $y * ([lindex $values $i $next_j] - [lindex $values $i $j])}]
-    set high [expr {[lindex $values $next_i $j] + $y * ([lindex $values $next_i $next_j] - [lindex $values $next_i $j])}]
-    return [expr {$low + $x * ($high - $low)}]
-}
-
 # Where a point lies past a table's indices, as words for the log.
 proc stage::outside {table slew load} {
     set notes {}
@@ -154,7 +129,7 @@ proc stage::compare {paths libraries} {
         foreach stage [dict get $paths $corner] {
             lassign $stage instance cell input slew output edge load delay
             set group [table $library $cell $input $output $edge]
-            set table [value $group $slew $load]
+            set table [liberty::lookup $group $slew $load 1]
             set note [outside $group $slew $load]
             if {$verbose} {
                 puts [format "stage_check: %s %s %s to %s %s at %.1f ps and %.2f fF: report %.1f ps, table %.1f ps%s" \
