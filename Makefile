@@ -53,8 +53,10 @@ build/lef/%.lef: build/gds/%.gds
 # netlists with parasitics, as sign-off simulates them
 extract: $(EXTRACTED)
 
-build/extracted/%.spice: build/gds/%.gds
-	signoff extract signoff/marrow.toml $*
+# Check the layout against the schematic just netlisted, because cdl/ is
+# refreshed from build/cdl only by the views target.
+build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
+	signoff extract -D cdl=build/cdl signoff/marrow.toml $*
 
 $(KIT_CELLS:%=build/extracted/%.spice):
 	signoff extract signoff/marrow.toml $(@F:.spice=)

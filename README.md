@@ -66,6 +66,8 @@ Two commands do all the work on a fresh machine:
 
 `make test` never writes the committed views, so sign-off compares them with the rebuilt ones. After you change a schematic or a layout, run `make` and commit the views it updates.
 
+The extraction in `make` holds each layout to the netlist just written into `build/cdl`, so a device changed in both the schematic and the layout builds before the views are copied. `signoff run signoff/marrow.toml` holds the layout to the committed `cdl/`.
+
 ## Routed block
 
 `block/marrow_block.v` holds a registered 8-bit two-way select and a registered carry chain. Nineteen sky130_fd_sc_hd__dfxtp_1 flip-flops hold A, B, the select and two carry-ins. Eight ma_spl_mux2_1 choose between A and B, and eight ma_spl_maj3_1 form the carries of A plus B, in two nibbles that each start from their own carry-in, as the halves of a carry-select adder do. Sixteen more flip-flops register the results, all on one clock of 4 ns. `make block` places and routes it with OpenROAD-flow-scripts on the sky130hd platform in `build/block/`, reading the committed LEF and Liberty files and the GDS that `make cells` draws. The flow times all three locked corners, each with the kit's hd Liberty of that corner beside ours, and its only seed is fixed (`OR_SEED = 1`). The kit's tap cell stands in columns 14 um apart.
