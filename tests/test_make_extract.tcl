@@ -28,8 +28,11 @@ proc make_target {copy} {
 }
 
 proc apply_patch {copy name} {
-    global cases
-    exec patch -p1 -s -d $copy -i [file join $cases $name]
+    global cases test_name
+    if {[catch {exec patch -p1 -s -d $copy -i [file join $cases $name] 2>@1} output]} {
+        puts "$test_name: $name does not apply: $output"
+        exit 1
+    }
 }
 
 proc last_lines {text} {
