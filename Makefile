@@ -74,13 +74,13 @@ $(FRAGMENTS): build/char/stamp
 capacitance: $(CELLS:%=build/extracted/%.spice) build/extracted/$(DRIVER).spice
 	tclsh char/char.tcl --jobs $(JOBS) --capacitance $(PIN) $(CELL)
 
-build/lib/marrow__%.lib: $$(foreach cell,$$(CELLS),build/char/$$(cell)/$$*/$$(cell).lib) char/assemble.tcl
+build/lib/marrow__%.lib: $$(foreach cell,$$(CELLS),build/char/$$(cell)/$$*/$$(cell).lib) char/assemble.tcl char/cross.tcl $(CELLS:%=cells/%/cell.tcl)
 	tclsh char/assemble.tcl $* $@ $(CELLS)
 
 build/verilog/%.v: $(BUILT_LIB) char/verilog.tcl
 	tclsh char/verilog.tcl $* $@
 
-build/doc/datasheets/%.md build/doc/datasheets/%.svg: $(BUILT_LIB) build/gds/%.gds char/datasheet.tcl char/picture.py
+build/doc/datasheets/%.md build/doc/datasheets/%.svg: $(BUILT_LIB) build/gds/%.gds char/datasheet.tcl char/cross.tcl char/picture.py
 	tclsh char/datasheet.tcl $* build/doc/datasheets
 
 lib: $(BUILT_LIB) $(BUILT_VERILOG) $(BUILT_DATASHEETS)
@@ -108,7 +108,7 @@ $(BLOCK_RESULTS)/6_final.gds: $(BUILT_GDS) $(BLOCK_SOURCES)
 	$(BLOCK_FLOW) NUM_CORES=$(JOBS) > build/block/flow.log 2>&1 || { tail -40 build/block/flow.log; exit 1; }
 	$(BLOCK_FLOW) run RUN_SCRIPT=$(CURDIR)/block/timing.tcl > build/block/timing.rpt 2>&1 \
 		|| { tail -20 build/block/timing.rpt; exit 1; }
-	grep '^slack ' build/block/timing.rpt
+	grep '^slack \|^derated ' build/block/timing.rpt
 
 unit:
 	tclsh tests/run.tcl
@@ -128,6 +128,10 @@ crosscheck: $(BUILT_CDL) $(EXTRACTED) $(BUILT_DATASHEETS) $(BLOCK_RESULTS)/6_fin
 	tclsh tools/edge_check.tcl build/extracted $(VALUES) tt_025C_1v80
 	$(foreach cell,$(CELLS),tclsh tools/swing_check.tcl $(cell) build/extracted/$(cell).spice build/doc/datasheets/$(cell).md &&) true
 	tclsh tools/stage_check.tcl build/block/timing.rpt lib
+	tclsh tools/cross_check.tcl ma_spl_maj3_1 build/extracted $(VALUES) cross_maj3_carry_fs ss_n40C_1v60 fs C rise "A 1 B 0" 6
+	tclsh tools/derate_check.tcl ma_spl_mux2_1 $(VALUES) cross_mux2_fs cross_mux2_sf
+	tclsh tools/derate_check.tcl ma_spl_maj3_1 $(VALUES) cross_maj3_fs cross_maj3_sf
+	grep '^derated ' build/block/timing.rpt
 
 # run one stage and print its time
 stage = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"

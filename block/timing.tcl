@@ -22,3 +22,30 @@ foreach corner $::env(CORNERS) {
             -fields {slew cap input_pins} -digits 5
     }
 }
+
+# Derate every ma_ cell late by its cross-corner ratio at the ss corners, where
+# fs or sf is slower for pass-transistor arcs than the locked corner, and give
+# the slack again.
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {config cell cross} {
+    source [file join $root char $file.tcl]
+}
+set references [lsort -unique [lmap instance $row_cells {get_property $instance ref_name}]]
+foreach corner $::env(CORNERS) {
+    set applied {}
+    foreach reference $references {
+        set derate [cross_derate::derate [cell_logic::load $root $reference] $corner]
+        if {$derate eq ""} {
+            continue
+        }
+        set_timing_derate -late -cell_delay $derate [get_cells -filter "ref_name == $reference" *]
+        lappend applied "$reference [format %.2f $derate]"
+    }
+    if {![llength $applied]} {
+        continue
+    }
+    set setup [sta::worst_slack -max -corner $corner]
+    set hold [sta::worst_slack -min -corner $corner]
+    puts [format "derated %s setup %.3f hold %.3f (%s)" $corner $setup $hold [join $applied {, }]]
+    unset_timing_derate
+}

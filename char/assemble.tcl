@@ -2,7 +2,7 @@
 # Assemble the library of a corner from cell fragments
 
 set here [file dirname [file normalize [info script]]]
-foreach file {config corners cell plan liberty} {
+foreach file {config corners cell plan liberty cross} {
     source [file join $here $file.tcl]
 }
 set root [file dirname $here]
@@ -28,8 +28,20 @@ foreach name $cells {
         exit 1
     }
     set channel [open $path]
-    append text [read $channel]
+    set fragment [read $channel]
     close $channel
+
+    # add the cross-corner derate after the cell's first line
+    set comment [cross_derate::comment [cell_logic::load $root $name] $corner_name $temp]
+    if {[llength $comment]} {
+        set first [string first \n $fragment]
+        if {$first < 0 || ![string match "    cell (*" $fragment]} {
+            puts stderr "assemble: $path does not start with a cell group"
+            exit 1
+        }
+        set fragment [string range $fragment 0 $first][lindex $comment 0]\n[string range $fragment [expr {$first + 1}] end]
+    }
+    append text $fragment
 }
 append text "\}\n"
 file mkdir [file dirname $output]

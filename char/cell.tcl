@@ -18,7 +18,7 @@ proc cell_logic::load {root name} {
         }
         dict set found $key [set ::cell::$key]
     }
-    foreach key {pass_node network diffusion_slews} {
+    foreach key {pass_node network diffusion_slews cross_ratio} {
         dict set found $key [expr {[info exists ::cell::$key] ? [set ::cell::$key] : ""}]
     }
     namespace delete ::cell

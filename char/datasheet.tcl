@@ -2,7 +2,7 @@
 # Datasheet of a cell from its Liberty and characterisation figures
 
 set here [file dirname [file normalize [info script]]]
-foreach file {config corners cell plan liberty} {
+foreach file {config corners cell plan liberty cross} {
     source [file join $here $file.tcl]
 }
 set root [file dirname $here]
@@ -216,6 +216,22 @@ foreach corner [dict keys $corners] {
     }
 }
 lappend lines ""
+
+# cross corners
+set ratios [cross_derate::ratios $cell]
+if {[dict size $ratios]} {
+    lappend lines "## Cross corners" ""
+    lappend lines "The largest ratio of any arc's delay at fs or sf to the same arc at the locked ss corner of the same temperature, over every arc, side state and three loads (benches/cross, rounded up). Where a ratio exceeds 1, time this cell at that ss corner with the derate as a late derate." ""
+    lappend lines "| corner | fs | sf | late derate |" "|---|---|---|---|"
+    foreach corner [dict keys $ratios] {
+        if {![dict exists $corners $corner]} {
+            error "datasheet: cross_ratio names $corner, which is no locked corner"
+        }
+        set values [dict get $ratios $corner]
+        lappend lines "| [corner_title $corner] | [dict get $values fs] | [dict get $values sf] | [format %.2f [cross_derate::derate $cell $corner]] |"
+    }
+    lappend lines ""
+}
 
 # run
 set runs [plan::transients [plan::runs $cell]]

@@ -47,6 +47,17 @@ For capacitance, ``signoff run --only arcs`` drives the pin from an ideal straig
 
 The selected pin loads buf_1 more than the deselected pin that set the net capacitance. At the smallest index (60 ps) the selected pin's own transition in the arc runs is 106 to 137 ps, and at 1.5 ns it is up to 9 % above the index (C1 in ``doc/design_review.rst``).
 
+Cross corners
+-------------
+
+The locked corners hold no process skew, and a pass-transistor rise is slower at fs than at ss because a narrow nfet_01v8_lvt near threshold carries less current there while the stronger pMOS raises the trip point. ``benches/cross/run.tcl`` therefore runs at both ss corners as a command bench of the sign-off run. For each cell it writes three decks from ``$SIGNOFF_NETLIST``. The first includes sign-off's header as it is, and the other two a copy of it with the fs or sf model files in place of the ss ones, at the same temperature and supply. The bench stops unless each of the three process files appears exactly once in the header, because sign-off replaces a deck's own model lines with the corner's, and a deck left that way reads 1.
+
+Each deck holds every arc and side state of the characteriser's list at 0.5, 6 and 50 fF, both edges, for the cell and its paired kit cell side by side. Gate inputs switch with an ideal 150 ps ramp, and diffusion inputs, switching or static, are driven through sky130_fd_sc_hd__buf_1 as in the tables. The bench prints the ratio of every arc at the skew to the same arc at the locked corner, the largest ratio of each skew, and on its log the arc that sets it. It fails unless the kit cell's slowest arc is faster at the skew than at ss, so that a deck left on the ss models cannot pass (fault ``cross_deck_on_locked_models``).
+
+A cell takes 3 transients at each ss corner, 12 in all for the two cells, each of 10.5 ns with a 20 ps step. One deck holds 36 cells and their drivers and runs in 25 to 40 s on one core.
+
+The largest ratios are recorded, rounded up to the next hundredth, as ``cross_ratio`` in the cell's ``cell.tcl``, and ``tools/derate_check.tcl`` in ``make crosscheck`` fails when a record differs from the sign-off run's figure. Where a ratio exceeds 1, the Liberty file of that corner carries it in a comment on the cell as a late derate, the datasheet gives it, and ``block/timing.tcl`` applies it to every instance of the cell with ``set_timing_derate -late -cell_delay`` and reports the slack again. ``tools/cross_check.tcl`` simulates the carry arc of ma_spl_maj3_1 (C to X rising with A high and B low, 6 fF, fs at -40 C) again in a deck of its own, with the model section copied from the kit's ``sky130.lib.spice``, and requires the same ratio within 1 %.
+
 Capacitance of one pin
 ----------------------
 

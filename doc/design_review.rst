@@ -140,8 +140,8 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - R8
      - At fs -40 C, which is no locked corner, the resized ma_spl_mux2_1 rises in 608 ps behind nand2_1 against 204 ps for mux2_1, and its slowest arc (S to X rising, 688 ps) is 1.80 times mux2_1's slowest. sf and fs at 100 C and sf at -40 C stay below mux2_1 (ratios 0.64 to 0.94). These come from the ``restore_mux2_edge`` and ``pair_mux2`` decks that sign-off wrote for ss_n40C_1v60, run once outside CI with the sf or fs model files in their header and the temperature set.
      - medium
-     - None yet. The specification names no cross corner, so no row holds it.
-     - ``mission:case:cold_cross_corner`` in ``signoff/pending``.
+     - The specification names no cross corner, so the locked ss corners bound them (X1).
+     - Rows ``cross_mux2_fs`` and ``cross_mux2_sf`` of ``benches/cross``.
    * - C1
      - The net capacitance of a diffusion input is set with the pin deselected, but in the arc runs the pin is selected and also carries the pass node and the restore pMOS's fight. At the smallest index (60 ps) its own transition behind buf_1 is 106 to 137 ps, and at 1.5 ns it is 1 to 9 % above the index (``make lib``, all three corners).
      - medium
@@ -210,6 +210,25 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - M6
      - At fs -40 C 1.6 V, which is no locked corner, ma_spl_maj3_1's C to X rise behind nand2_1 is 713 ps against 172 ps for maj3_1 in the same deck, and its fall 389 ps against 305 ps. At sf -40 C it rises in 140 ps and falls in 430 ps, and at fs 100 C it rises in 286 ps. These come from the ``restore_maj3_edge`` deck on the extracted cell, run once outside CI with the cross-corner model sections.
      - medium
-     - None yet. The specification names no cross corner, so no row holds it.
-     - ``mission:case:cold_cross_corner`` in ``signoff/pending``.
-
+     - The locked ss corners bound the cross corners (X1).
+     - Rows ``cross_maj3_fs`` and ``cross_maj3_sf`` of ``benches/cross``, and the stretch row ``cross_maj3_carry_fs`` on the carry arc.
+   * - X1
+     - One ratio for the slowest arc hides the arcs that a cross corner hurts most. At fs -40 C the slowest arc of ma_spl_maj3_1 is 1.08 times its ss -40 C value, but its carry arc (C to X) is 1.21 times and the A1 arc of ma_spl_mux2_1 1.20 times, and a stand-in of the block's carry path loses about 265 ps there against 183 ps of slack.
+     - high
+     - ``benches/cross`` takes every arc and side state at 0.5, 6 and 50 fF at fs and sf against the locked ss corner of the same temperature, and reports the largest ratio. In ``make test`` that is 1.1862 for ma_spl_mux2_1 (A1 to X rising, A0 low, S high, 6 fF) and 1.2108 for ma_spl_maj3_1 (C to X rising, A high, B low, 6 fF) at fs -40 C, and at most 0.99 elsewhere. Until a row holds, the ratio stands in the datasheet and the Liberty comment as a late derate, and ``block/timing.tcl`` applies it to every ma_ cell: the block's worst setup slack at ss_n40C_1v60 goes from 0.183 to -0.449 ns. One derate for every arc of a cell is pessimistic for the arcs that a skew hurts less, such as B to X on the carry path.
+     - Rows ``cross_mux2_fs``, ``cross_mux2_sf``, ``cross_maj3_fs`` and ``cross_maj3_sf`` (the two fs rows on ``signoff/pending``), ``tools/derate_check.tcl`` (recorded ratios against the bench) and ``tools/cross_check.tcl`` (the carry arc again in a deck of its own, within 1 %) in ``make crosscheck``, and ``tests/test_cross.tcl``.
+   * - X3
+     - A deck that loads its own cross-corner models still runs ss, because sign-off replaces a deck's model lines with the corner's. A copy of the pair deck with the fs section added gave S to X in 637 ps at ss_n40C_1v60, the ss value, so every cross row would read 1.000.
+     - high
+     - ``benches/cross`` is a command bench that writes its own decks, with a copy of ``$SIGNOFF_HEADER`` in which the three process files of ss are replaced by those of fs or sf. It stops unless each appears exactly once, runs the kit twin in the same decks, and fails unless the twin's slowest arc is faster at the skew than at ss (0.65 and 0.98 times for mux2_1 at fs and sf -40 C, 0.65 and 0.99 for maj3_1).
+     - The fault ``cross_deck_on_locked_models`` of the sign-off run, which writes the ss header for each skew and must fail row ``cross_mux2_sf``, and the header cases of ``tests/test_cross.tcl``.
+   * - D1
+     - A draw of 24 random mutations against commit a5ddf67 (seed 20261220) left three that sign off within the rows' margins, each narrowed in schematic and layout together: the output pMOS of ma_spl_maj3_1 from 1.0 to 0.9 um (C to X rise at ss -40 C 597.9 to 606.8 ps), its output nMOS from 0.65 to 0.6 um (fall at ss 100 C 543.4 to 547.3 ps), and the output pMOS of ma_spl_mux2_1 from 0.65 to 0.6 um (rise at ss -40 C 512.3 to 522.5 ps).
+     - low
+     - None in sign-off. Each survivor is a legal design point that meets every row, and a row tight enough to catch a 2 % move would fail on the next honest resize. Such drift shows as a change of the committed ``cdl/`` and Liberty files, which the rebuilt check holds until the views are written again. The recorded sizing sweep that each cell still lacks will name the chosen widths and the rows that set them, so a review can see such a change against it.
+     - ``mission:case:fault_draw_survivors`` in ``signoff/pending``, until the recorded sizing exists.
+   * - E1
+     - After a device changed in both schematic and layout, ``make`` stopped in its extraction, because ``signoff extract`` held the layout to the committed ``cdl/``, which ``make`` writes only later.
+     - medium
+     - The configuration names the schematic through ``[vars] cdl``, and ``make`` extracts the project's cells with ``-D cdl=build/cdl``. ``signoff run`` still holds the layout to the committed ``cdl/``.
+     - ``tests/test_make_extract.tcl``, which narrows the output pMOS of ma_spl_mux2_1 in a copy of the project and requires extraction to stop on the schematic alone and to pass with the layout changed too.

@@ -6,6 +6,10 @@ set cases [file join $root tests cases layout layout]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
 set magicrc [file join $pdk_root $pdk libs.tech magic $pdk.magicrc]
+
+# pass the kit to Magic, whose rc file looks elsewhere when PDK_ROOT is unset
+set env(PDK_ROOT) $pdk_root
+set env(PDK) $pdk
 set passed 0
 set failed 0
 

@@ -21,7 +21,7 @@ proc edge::netlists {folder} {
     foreach name [list $cell $driver $holder] {
         set path [file join $folder $name.spice]
         if {![file readable $path]} {
-            error "no extracted netlist $path; signoff extract signoff/marrow.toml $name writes it"
+            error "no extracted netlist $path; make build/extracted/$name.spice writes it"
         }
         dict set found $name [simulation::subcircuit $path $name]
     }

@@ -14,6 +14,10 @@ namespace eval ::cell {
     variable network       {{N S A1 A0}}
     variable three_state   {}
     variable clocks        {}
+    # largest ratio of any arc at fs and sf to the locked ss corner of the same
+    # temperature, rounded up; benches/cross measures it in make test, and
+    # tools/derate_check.tcl holds these to its figures
+    variable cross_ratio   {ss_100C_1v60 {fs 0.99 sf 0.85} ss_n40C_1v60 {fs 1.19 sf 0.94}}
     variable paired        sky130_fd_sc_hd__mux2_1
     variable sites         14
 }

@@ -1,0 +1,8 @@
+* ss_n40C_1v60
+.param mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
+.temp -40
+.param vdd=1.6

@@ -77,6 +77,15 @@ At an input transition of 150 ps and a load of 6.00 fF, beside sky130_fd_sc_hd__
 | ss -40 C 1.60 V | B to X | 905 | 355 | 700 | 932 | 69.19 | 18.03 |
 | ss -40 C 1.60 V | C to X | 606 | 364 | 544 | 942 | 36.60 | 20.86 |
 
+## Cross corners
+
+The largest ratio of any arc's delay at fs or sf to the same arc at the locked ss corner of the same temperature, over every arc, side state and three loads (benches/cross, rounded up). Where a ratio exceeds 1, time this cell at that ss corner with the derate as a late derate.
+
+| corner | fs | sf | late derate |
+|---|---|---|---|
+| ss 100 C 1.60 V | 0.99 | 0.85 | 1.00 |
+| ss -40 C 1.60 V | 1.22 | 0.94 | 1.22 |
+
 ## Source of the figures
 
 Every figure comes from `make lib`, which runs char/char.tcl on the netlist that `signoff extract` writes, with the kit's combined device models, in one ngspice process per corner of 408 transients. The slowest side state of every arc is kept.
