@@ -21,13 +21,13 @@ The other cells, the adder slice and the studies are listed in `signoff/pending`
 
 ### ma_spl_mux2_1 at the locked corners
 
-These figures come from `make test` on the extracted cell (`spec/values.csv` of the sign-off run, and the run logs of the `pair_mux2` bench). The trip point and low level are at the corner's own VDD, and the margin is the least of 1.60, 1.80 and 1.95 V. The rise and fall are A1 to X with A1 driven by nand2_1 and 5 fF on X, beside sky130_fd_sc_hd__mux2_1 driven the same way in the same deck.
+These figures come from `make test` on the extracted cell (`spec/values.csv` of the sign-off run). The trip point and low level are at the corner's own VDD, and the margin is the least of 1.60, 1.80 and 1.95 V. The rise and fall are A1 to X with A1 driven by nand2_1 and 5 fF on X, beside sky130_fd_sc_hd__mux2_1 driven the same way in the same deck. The last column divides the cell's slowest arc by mux2_1's, both taken over every side state of every pin with each pin behind buf_1 and 5 fF on X (`signoff sim signoff/marrow.toml pair_mux2` at each corner).
 
 | corner | trip point (V) | low level (V) | least margin (V) | rise / fall (ps) | mux2_1 rise / fall (ps) | slowest arc over mux2_1's |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.681 | 0.087 | 0.575 | 114 / 230 | 155 / 285 | 0.81 |
-| ss_100C_1v60 | 0.655 | 0.091 | 0.564 | 266 / 376 | 259 / 501 | 0.73 |
-| ss_n40C_1v60 | 0.649 | 0.043 | 0.605 | 512 / 373 | 268 / 563 | 0.96 |
+| tt_025C_1v80 | 0.681 | 0.087 | 0.575 | 114 / 230 | 155 / 285 | 0.78 |
+| ss_100C_1v60 | 0.655 | 0.091 | 0.564 | 266 / 376 | 259 / 501 | 0.71 |
+| ss_n40C_1v60 | 0.649 | 0.043 | 0.605 | 512 / 373 | 268 / 563 | 0.996 |
 
 At the datasheet's point (150 ps input transition, 6 fF), the characterised delays compare with mux2_1's in the kit's Liberty as follows (`make lib`, `doc/datasheets/ma_spl_mux2_1.md`). Diffusion inputs are driven by buf_1, and their transition is the pin's own.
 
@@ -41,15 +41,30 @@ Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 405 to 626 ps (si
 
 ### ma_spl_maj3_1 at the locked corners
 
-These figures come from the same run. The rise and fall are C to X with C driven by nand2_1 and 5 fF on X, the slower of the two pass paths (A high and B low, then A low and B high), beside sky130_fd_sc_hd__maj3_1 driven the same way in the same deck. The last two columns compare the slowest arc of each cell with every pin behind buf_1 (`pair_maj3`).
+These figures come from the same run. The rise and fall are C to X with C driven by nand2_1 and 5 fF on X, the slower of the two pass paths (A high and B low, then A low and B high), beside sky130_fd_sc_hd__maj3_1 driven the same way in the same deck. The last two columns compare the slowest arc of each cell over every side state of every pin, each pin behind buf_1 and 5 fF on X (`signoff sim signoff/marrow.toml pair_maj3` at each corner).
 
 | corner | trip point (V) | low level (V) | least margin (V) | rise / fall (ps) | maj3_1 rise / fall (ps) | slowest arc (ps) | over maj3_1's |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.652 | 0.101 | 0.541 | 103 / 321 | 180 / 399 | 382 | 1.01 |
-| ss_100C_1v60 | 0.622 | 0.106 | 0.516 | 290 / 543 | 302 / 692 | 615 | 0.93 |
-| ss_n40C_1v60 | 0.632 | 0.050 | 0.582 | 598 / 511 | 306 / 791 | 947 | 1.26 |
+| tt_025C_1v80 | 0.652 | 0.101 | 0.541 | 103 / 321 | 180 / 399 | 382 | 0.98 |
+| ss_100C_1v60 | 0.622 | 0.106 | 0.516 | 290 / 543 | 302 / 692 | 615 | 0.91 |
+| ss_n40C_1v60 | 0.632 | 0.050 | 0.582 | 598 / 511 | 306 / 791 | 947 | 1.21 |
 
 Over 30 mismatch samples at ss_n40C_1v60 the C rise spreads from 486 to 806 ps, against the 893 ps bound of row `restore_maj3_rise_mismatch`. Behind buf_1, B to X rising at ss_n40C_1v60 exceeds 893 ps, maj3_1's slowest arc in the kit's Liberty, and stands in `signoff/pending` (review row M3). In the Liberty files at 50 ps and 5 fF the slowest arcs are 384, 607 and 835 ps at the three corners, against maj3_1's 364, 790 and 893 ps.
+
+### Beside the paired hd cells at 20 fF
+
+The pair benches load X with 5 fF and with 20 fF, and switch every pin under every side state that makes X follow it. Rows `pair_mux2_slowest_20f` and `pair_maj3_slowest_20f` hold the slowest arc at 20 fF to the paired cell's slowest arc in the kit's ss_n40C_1v60 Liberty at 50 ps and 20 fF, which is 935 ps for mux2_1 (S to X falling) and 1024 ps for maj3_1 (B to X falling). ma_spl_maj3_1 misses it at ss_n40C_1v60 and stands in `signoff/pending`. These figures come from `signoff sim` of each bench at each corner. In the same decks mux2_1's slowest arc is S to X falling with A0 high and A1 low, and maj3_1's is C to X falling with A low and B high, at every corner and load.
+
+| cell | corner | slowest arc at 20 fF (ps) | arc | paired cell (ps) | ratio |
+|---|---|---|---|---|---|
+| ma_spl_mux2_1 | tt_025C_1v80 | 334 | S to X rising, A0 high, A1 low | 426 | 0.78 |
+| ma_spl_mux2_1 | ss_100C_1v60 | 576 | S to X rising, A0 high, A1 low | 729 | 0.79 |
+| ma_spl_mux2_1 | ss_n40C_1v60 | 908 | S to X rising, A0 high, A1 low | 793 | 1.15 |
+| ma_spl_maj3_1 | tt_025C_1v80 | 446 | B to X falling, A high, C low | 476 | 0.94 |
+| ma_spl_maj3_1 | ss_100C_1v60 | 711 | B to X falling, A high, C low | 809 | 0.88 |
+| ma_spl_maj3_1 | ss_n40C_1v60 | 1111 | B to X rising, A high, C low | 896 | 1.24 |
+
+`benches/pair/write.tcl` writes both decks from the cell descriptions, and `tests/test_pair_decks.tcl` fails when a committed deck differs from its output. After you change a cell's pins or function, run `tclsh benches/pair/write.tcl` and commit the decks.
 
 ## Setting up and building
 
@@ -100,6 +115,6 @@ Sign-off is `signoff run signoff/marrow.toml`. Its last line gives the verdict, 
 | `lib/`, `verilog/`, `doc/datasheets/` | generated Liberty files of the three corners, Verilog models and datasheets, committed |
 | `block/` | the routed block's netlist, constraints, flow configuration and timing report script |
 | `tools/` | the device check of every CDL netlist, the second simulations that check the restore benches' trip point, low level and edges and the datasheet's output levels, and the block's row-cell stages against the Liberty tables |
-| `benches/` | ngspice decks and scripts that sign-off runs at every corner: `restore/` (trip point, fight level, rise and fall behind nand2_1), `pair/` (each cell beside its paired hd cell, every pin behind buf_1), `diffusion/` (arcs behind buf_1 against the Liberty tables) and the select arc behind a held input |
+| `benches/` | ngspice decks and scripts that sign-off runs at every corner: `restore/` (trip point, fight level, rise and fall behind nand2_1), `pair/` (each cell beside its paired hd cell, every side state of every pin behind buf_1 at 5 and 20 fF), `diffusion/` (arcs behind buf_1 against the Liberty tables) and the select arc behind a held input |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the characterisation rules and the datasheets |
