@@ -173,7 +173,7 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - The C pass devices became two fingers of 0.5 um and the pull-down 2.0 um (23 sites), which gave 708 ps with 2 of 30 samples still over (893.3 and 956.4 ps). The root devices then became three fingers, the pull-down 2.5 um and the output pMOS two fingers of 0.5 um (26 sites). The edge deck drives both pass paths and keeps the slower.
      - Rows ``restore_maj3_rise``, ``restore_maj3_fall`` and ``restore_maj3_rise_mismatch``.
    * - M3
-     - Behind buf_1 with 5 fF, B to X rising at ss_n40C_1v60 takes 946.5 ps and A to X 864.8 ps, against 893 ps, maj3_1's slowest arc in the kit's Liberty at 50 ps and 5 fF, and 1.26 times maj3_1's slowest arc behind buf_1 in the same deck. At 50 ps the Liberty gives 822 and 835 ps, because buf_1 gives B and A a slower edge than 50 ps. ma_spl_maj3_1's falls are faster than maj3_1's at both ss corners.
+     - Behind buf_1 with 5 fF, B to X rising at ss_n40C_1v60 takes 946.5 ps and A to X 864.8 ps, against 893 ps, maj3_1's slowest arc in the kit's Liberty at 50 ps and 5 fF, and 1.21 times maj3_1's slowest arc behind buf_1 in the same deck over every side state (1.26 when each pin switched under one side state only, P1). At 50 ps the Liberty gives 822 and 835 ps, because buf_1 gives B and A a slower edge than 50 ps. ma_spl_maj3_1's falls are faster than maj3_1's at both ss corners.
      - medium
      - None yet. In a resized copy of the first drawing's extracted netlist (C devices at 1.0 um, ideal 150 ps ramp on A, B high, C low, 6 fF), A to X rising took 823 ps with a 1.5 um pull-down and 923 ps with 2.0 um, and a 1.0 um rail device left it at 823 ps. The larger pull-down that the C path needs for its mismatch margin (M2) slows these arcs.
      - Row ``pair_maj3_slowest``, on ``signoff/pending``, and the stretch row ``pair_maj3_worst``.
@@ -232,3 +232,8 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - medium
      - The configuration names the schematic through ``[vars] cdl``, and ``make`` extracts the project's cells with ``-D cdl=build/cdl``. ``signoff run`` still holds the layout to the committed ``cdl/``.
      - ``tests/test_make_extract.tcl``, which narrows the output pMOS of ma_spl_mux2_1 in a copy of the project and requires extraction to stop on the schematic alone and to pass with the layout changed too.
+   * - P1
+     - The pair decks switched each pin under one side state only. They missed maj3_1's slowest arc (C to X falling with A low and B high), so ma_spl_maj3_1 read 1.26 times its pair at ss_n40C_1v60 instead of 1.21, and the mux deck missed its own slowest arc at fs (S to X with A0 high and A1 low).
+     - medium
+     - ``benches/pair/write.tcl`` writes both decks from the cell descriptions, with every side state of every pin at 5 and 20 fF, and the step capped at 5 ps. Rows ``pair_mux2_slowest_20f`` (935 ps) and ``pair_maj3_slowest_20f`` (1024 ps) hold each cell's slowest arc at 20 fF to its pair's in the kit's ss_n40C_1v60 Liberty at 50 ps. ma_spl_mux2_1 takes 908 ps there and ma_spl_maj3_1 1112 ps (B to X rising, A high, C low), which stands in ``signoff/pending``.
+     - ``tests/test_pair_decks.tcl`` (the committed decks equal the generator's, and every side state, edge and load is measured and counted), and the pair rows of the sign-off run.

@@ -106,7 +106,9 @@ proc deck_text {cell} {
     }
 
     # measure every arc
-    lappend lines "" ".tran 1p 12n"
+    # Cap the step at 5 ps: the 1 ps print step alone would also cap it at 1 ps,
+    # which takes 2.5 times as long for under 0.5 ps of change.
+    lappend lines "" ".tran 1p 12n 0 5p"
     foreach owner {own kit} {
         foreach arc $arcs {
             lassign $arc load pin edge side tag input_edge

@@ -37,7 +37,7 @@ At the datasheet's point (150 ps input transition, 6 fF), the characterised dela
 | ss_100C_1v60 | 277 / 417 | 302 / 728 | 458 / 480 | 453 / 772 |
 | ss_n40C_1v60 | 535 / 443 | 307 / 832 | 751 / 526 | 481 / 872 |
 
-Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 405 to 626 ps (sigma 56 ps), against the 811 ps bound of row `restore_mux2_rise_mismatch`. Rises are slowest cold, and at the fs -40 C cross corner, which the specification does not name, the rise is 608 ps against mux2_1's 204 ps (see `doc/design_review.rst`, R8).
+Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 405 to 626 ps (sigma 56 ps), against the 811 ps bound of row `restore_mux2_rise_mismatch`. Rises are slowest cold, and slower still at fs -40 C, which the next section bounds.
 
 ### ma_spl_maj3_1 at the locked corners
 
@@ -65,6 +65,19 @@ The pair benches load X with 5 fF and with 20 fF, and switch every pin under eve
 | ma_spl_maj3_1 | ss_n40C_1v60 | 1111 | B to X rising, A high, C low | 896 | 1.24 |
 
 `benches/pair/write.tcl` writes both decks from the cell descriptions, and `tests/test_pair_decks.tcl` fails when a committed deck differs from its output. After you change a cell's pins or function, run `tclsh benches/pair/write.tcl` and commit the decks.
+
+### Cross corners
+
+The specification locks no skewed corner, but an SPL rise is slower at fs than at ss, because a narrow nfet_01v8_lvt near threshold carries less current there and the faster pMOS raises the restoring inverter's trip point. `benches/cross` therefore runs every arc and side state at fs and sf beside the locked ss corner of the same temperature, at 0.5, 6 and 50 fF, with the paired hd cell in the same decks, and rows `cross_CELL_fs` and `cross_CELL_sf` hold the largest ratio to 1. `doc/characterisation.rst` describes the bench. These are the figures of the sign-off run in `make test`:
+
+| cell | corner | fs, largest ratio | arc that sets it | sf, largest ratio | paired cell's slowest arc, fs / sf |
+|---|---|---|---|---|---|
+| ma_spl_mux2_1 | ss_100C_1v60 | 0.986 | A1 to X rising, A0 high, S high, 0.5 fF | 0.849 | 0.74 / 0.85 |
+| ma_spl_mux2_1 | ss_n40C_1v60 | 1.186 | A1 to X rising, A0 low, S high, 6 fF | 0.935 | 0.65 / 0.98 |
+| ma_spl_maj3_1 | ss_100C_1v60 | 0.988 | C to X rising, A low, B high, 6 fF | 0.844 | 0.70 / 0.84 |
+| ma_spl_maj3_1 | ss_n40C_1v60 | 1.211 | C to X rising, A high, B low, 6 fF | 0.933 | 0.65 / 0.99 |
+
+Both fs rows miss at ss_n40C_1v60 and stand in `signoff/pending`. Until they hold, each cell's `cell.tcl` records its ratios rounded up, the Liberty file of that corner gives the larger as a late derate in a comment on the cell (1.19 for ma_spl_mux2_1 and 1.22 for ma_spl_maj3_1), and so does the datasheet. When you time a block at ss_n40C_1v60, apply it with `set_timing_derate -late -cell_delay` to every instance of the cell, as `block/timing.tcl` does. `make crosscheck` fails when a recorded ratio differs from the bench's figure (`tools/derate_check.tcl`).
 
 ## Setting up and building
 
@@ -97,6 +110,8 @@ The signoff `routed` check holds the block to the cells as now drawn, and to Mag
 | ss_100C_1v60 | 0.642 | 1.004 | 0.642 |
 | ss_n40C_1v60 | 0.183 | 1.035 | 0.183 |
 
+With the cross-corner derate on every ma_ cell (`derated` lines of `build/block/timing.rpt`), the worst setup slack at ss_n40C_1v60 is -0.449 ns, so the block misses its 4 ns clock at fs -40 C by that estimate. One derate for every arc of a cell is pessimistic, because the carry path also runs B to X, which fs slows less than C to X. At ss_100C_1v60 no derate is needed, and the slack stays 0.642 ns.
+
 At every corner the worst setup path is the lower nibble's carry chain, from b_reg_0 to co_reg_3. The block has 122 placed cells (35 flip-flops, 16 row cells, 35 port buffers, 6 clock tree cells and 30 taps) and 193 fill cells, and the cells cover 1530 um2 of a 2545 um2 core (60 %). The select flip-flop drives all eight S pins, so S to X is the slowest mux arc at every corner. A carry drives the next C with an edge below that pin's first index at tt, and OpenSTA extrapolates there (K1 in `doc/design_review.rst`).
 
 ## Sign-off
@@ -107,14 +122,14 @@ Sign-off is `signoff run signoff/marrow.toml`. Its last line gives the verdict, 
 
 | folder | contents |
 |---|---|
-| `cells/CELL/` | the xschem schematic and symbol (the only source of truth) and `cell.tcl`, the cell's pins, function and diffusion inputs |
+| `cells/CELL/` | the xschem schematic and symbol (the only source of truth) and `cell.tcl`, the cell's pins, function, diffusion inputs and recorded cross-corner ratios |
 | `layout/` | Magic Tcl procedures (`procs.tcl`), one drawing script per cell, and the build driver |
 | `template/` | the row template, and the script that measures it again on sky130_fd_sc_hd__inv_1 |
 | `cdl/`, `lef/` | generated netlists and abstracts, committed |
 | `char/` | the characteriser, the Liberty assembler, and the Verilog, datasheet and layout picture generators |
 | `lib/`, `verilog/`, `doc/datasheets/` | generated Liberty files of the three corners, Verilog models and datasheets, committed |
 | `block/` | the routed block's netlist, constraints, flow configuration and timing report script |
-| `tools/` | the device check of every CDL netlist, the second simulations that check the restore benches' trip point, low level and edges and the datasheet's output levels, and the block's row-cell stages against the Liberty tables |
-| `benches/` | ngspice decks and scripts that sign-off runs at every corner: `restore/` (trip point, fight level, rise and fall behind nand2_1), `pair/` (each cell beside its paired hd cell, every side state of every pin behind buf_1 at 5 and 20 fF), `diffusion/` (arcs behind buf_1 against the Liberty tables) and the select arc behind a held input |
+| `tools/` | the device check of every CDL netlist, the second simulations that check the restore benches' trip point, low level and edges, the datasheet's output levels and one cross-corner ratio, the recorded cross-corner ratios against the bench, and the block's row-cell stages against the Liberty tables |
+| `benches/` | ngspice decks and scripts that sign-off runs at every corner: `restore/` (trip point, fight level, rise and fall behind nand2_1), `pair/` (each cell beside its paired hd cell, every side state of every pin behind buf_1 at 5 and 20 fF), `diffusion/` (arcs behind buf_1 against the Liberty tables), `cross/` (every arc at fs and sf against the ss corners) and the select arc behind a held input |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the characterisation rules and the datasheets |
