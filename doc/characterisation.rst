@@ -54,7 +54,7 @@ The locked corners hold no process skew, and a pass-transistor rise is slower at
 
 Each deck holds every arc and side state of the characteriser's list at 0.5, 6 and 50 fF, both edges, for the cell and its paired kit cell side by side. Gate inputs switch with an ideal 150 ps ramp, and diffusion inputs, switching or static, are driven through sky130_fd_sc_hd__buf_1 as in the tables. The bench prints the ratio of every arc at the skew to the same arc at the locked corner, the largest ratio of each skew, and on its log the arc that sets it. It fails unless the kit cell's slowest arc is faster at the skew than at ss, so that a deck left on the ss models cannot pass (fault ``cross_deck_on_locked_models``).
 
-A cell takes 3 transients at each ss corner, 12 in all for the two cells, each of 10.5 ns with a 20 ps step. One deck holds 36 cells and their drivers and runs in 25 to 40 s on one core.
+A cell takes 3 transients at each ss corner, 12 in all for the two cells, each of 10.5 ns with a 20 ps step. One deck holds 36 cells and their drivers and runs in 20 to 40 s on one core.
 
 The largest ratios are recorded, rounded up to the next hundredth, as ``cross_ratio`` in the cell's ``cell.tcl``, and ``tools/derate_check.tcl`` in ``make crosscheck`` fails when a record differs from the sign-off run's figure. Where a ratio exceeds 1, the Liberty file of that corner carries it in a comment on the cell as a late derate, the datasheet gives it, and ``block/timing.tcl`` applies it to every instance of the cell with ``set_timing_derate -late -cell_delay`` and reports the slack again. ``tools/cross_check.tcl`` simulates the carry arc of ma_spl_maj3_1 (C to X rising with A high and B low, 6 fF, fs at -40 C) again in a deck of its own, with the model section copied from the kit's ``sky130.lib.spice``, and requires the same ratio within 1 %.
 

@@ -169,7 +169,7 @@ proc cross::deck {title cell twin cases header netlist driver vdd temp options} 
 # -> edge. An output that has not settled to its rail stops the bench.
 proc cross::delays {text cell cases vdd share} {
     set names {}
-    foreach index [cross::indices $cases] {
+    for {set index 0} {$index < [llength $cases]} {incr index} {
         foreach prefix [list o$index t$index] {
             foreach edge {rise fall} {
                 lappend names ${prefix}_$edge ${prefix}_${edge}_end
@@ -178,7 +178,9 @@ proc cross::delays {text cell cases vdd share} {
     }
     set figures [simulation::figures $text $names]
     set found {}
-    foreach index [cross::indices $cases] case $cases {
+    set index -1
+    foreach case $cases {
+        incr index
         set pin [dict get $case pin]
         foreach prefix [list o$index t$index] who {own twin} {
             foreach edge {rise fall} {
@@ -194,14 +196,6 @@ proc cross::delays {text cell cases vdd share} {
                 dict set found $who [dict get $case label] $edge $delay
             }
         }
-    }
-    return $found
-}
-
-proc cross::indices {cases} {
-    set found {}
-    for {set index 0} {$index < [llength $cases]} {incr index} {
-        lappend found $index
     }
     return $found
 }
