@@ -52,7 +52,7 @@ Cross corners
 
 The locked corners hold no process skew, and a pass-transistor rise is slower at fs than at ss because a narrow nfet_01v8_lvt near threshold carries less current there while the stronger pMOS raises the trip point. ``benches/cross/run.tcl`` therefore runs at both ss corners as a command bench of the sign-off run. For each cell it writes three decks from ``$SIGNOFF_NETLIST``. The first includes sign-off's header as it is, and the other two a copy of it with the fs or sf model files in place of the ss ones, at the same temperature and supply. The bench stops unless each of the three process files appears exactly once in the header, because sign-off replaces a deck's own model lines with the corner's, and a deck left that way reads 1.
 
-Each deck holds every arc and side state of the characteriser's list at 0.5, 6 and 50 fF, both edges, for the cell and its paired kit cell side by side. Gate inputs switch with an ideal 150 ps ramp, and diffusion inputs, switching or static, are driven through sky130_fd_sc_hd__buf_1 as in the tables. The bench prints the ratio of every arc at the skew to the same arc at the locked corner, the largest ratio of each skew, and on its log the arc that sets it. It fails unless the kit cell's slowest arc is faster at the skew than at ss, so that a deck left on the ss models cannot pass (fault ``cross_deck_on_locked_models``).
+Each deck holds every arc and side state of the characteriser's list at 0.5, 6 and 50 fF, both edges, for the cell and its paired kit cell side by side. Gate inputs switch with an ideal 150 ps ramp, and diffusion inputs, switching or static, are driven through sky130_fd_sc_hd__buf_1 as in the tables. The bench prints the ratio of every arc at the skew to the same arc at the locked corner, the largest ratio of each skew, and on its log the arc that sets it. It also prints the kit cell's slowest arc at each skew over its slowest arc at ss, the larger of the two, and rows ``cross_mux2_twin`` and ``cross_maj3_twin`` hold that to at most 0.99. The kit cells run at most 0.986 times there, and a deck left on the ss models reads exactly 1, so it cannot pass (fault ``cross_deck_on_locked_models``).
 
 A cell takes 3 transients at each ss corner, 12 in all for the two cells, each of 10.5 ns with a 20 ps step. One deck holds 36 cells and their drivers and runs in 20 to 40 s on one core.
 

@@ -220,8 +220,8 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - X3
      - A deck that loads its own cross-corner models still runs ss, because sign-off replaces a deck's model lines with the corner's. A copy of the pair deck with the fs section added gave S to X in 637 ps at ss_n40C_1v60, the ss value, so every cross row would read 1.000.
      - high
-     - ``benches/cross`` is a command bench that writes its own decks, with a copy of ``$SIGNOFF_HEADER`` in which the three process files of ss are replaced by those of fs or sf. It stops unless each appears exactly once, runs the kit twin in the same decks, and fails unless the twin's slowest arc is faster at the skew than at ss (0.65 and 0.98 times for mux2_1 at fs and sf -40 C, 0.65 and 0.99 for maj3_1).
-     - The fault ``cross_deck_on_locked_models`` of the sign-off run, which writes the ss header for each skew and must fail row ``cross_mux2_sf``, and the header cases of ``tests/test_cross.tcl``.
+     - ``benches/cross`` is a command bench that writes its own decks, with a copy of ``$SIGNOFF_HEADER`` in which the three process files of ss are replaced by those of fs or sf. It stops unless each appears exactly once, and runs the kit twin in the same decks. Rows ``cross_mux2_twin`` and ``cross_maj3_twin`` hold the twin's slowest arc at either skew to at most 0.99 times its slowest arc at ss (0.65 and 0.979 for mux2_1 at fs and sf -40 C, 0.65 and 0.986 for maj3_1). A first version stopped the bench instead, which the sign-off run counts as a crash and not as a caught fault.
+     - The fault ``cross_deck_on_locked_models`` of the sign-off run, which writes the ss header for each skew and must fail row ``cross_mux2_twin``, and the header cases of ``tests/test_cross.tcl``.
    * - D1
      - A draw of 24 random mutations against commit a5ddf67 (seed 20261220) left three that sign off within the rows' margins, each narrowed in schematic and layout together: the output pMOS of ma_spl_maj3_1 from 1.0 to 0.9 um (C to X rise at ss -40 C 597.9 to 606.8 ps), its output nMOS from 0.65 to 0.6 um (fall at ss 100 C 543.4 to 547.3 ps), and the output pMOS of ma_spl_mux2_1 from 0.65 to 0.6 um (rise at ss -40 C 512.3 to 522.5 ps).
      - low

@@ -70,12 +70,6 @@ raises "garbled delay fails" {cross::ratios {a {rise x fall 1}} {a {rise 1 fall 
 returns "slowest arc over slowest arc" {cross::slowest_ratio $locked $skewed} 0.75
 returns "slowest arc, skew slower" {cross::slowest_ratio $skewed $locked} [expr {200.0 / 150.0}]
 
-# kit twin faster at the skew
-returns "twin just faster passes" {cross::twin_check fs 0.9999} ""
-raises "twin on the locked models fails" {cross::twin_check fs 1.0} "*not faster at fs*"
-raises "twin slower fails" {cross::twin_check sf 1.0001} "*not faster at sf*"
-raises "garbled twin ratio fails" {cross::twin_check fs nan} "*not a number*"
-
 # recorded ratios and derates
 returns "derate is the larger, fs" {cross_derate::derate [cell_named a {ss {fs 1.19 sf 0.94}}] ss} 1.19
 returns "derate is the larger, sf" {cross_derate::derate [cell_named a {ss {fs 0.94 sf 1.19}}] ss} 1.19

@@ -254,14 +254,3 @@ proc cross::slowest_ratio {locked skew} {
     }
     return [expr {[lindex $slowest 1] / [lindex $slowest 0]}]
 }
-
-# The kit twin must be faster at the skew than at the locked ss corner. A
-# deck left on the locked models reads exactly 1.
-proc cross::twin_check {skew ratio} {
-    if {![cross::is_number $ratio]} {
-        error "cross: twin ratio at $skew is not a number: $ratio"
-    }
-    if {$ratio >= 1.0} {
-        error "cross: the kit twin is not faster at $skew than at ss (slowest arc ratio [format %.4f $ratio]); the deck did not run the $skew models"
-    }
-}

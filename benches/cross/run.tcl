@@ -41,6 +41,7 @@ if {[catch {
 
     # each skew, with its model files in place of the locked ones
     set header_text [char::read_text $header]
+    set twin_ratios {}
     foreach skew $cross::skews {
         set path [file join $dir header_$skew.spice]
         set channel [open $path w]
@@ -60,9 +61,13 @@ if {[catch {
         puts "${skew}_twin_worst_ratio = [format %.4f $kit_worst]"
         puts "${skew}_twin_slowest_ratio = [format %.4f $kit_slowest]"
         puts stderr "cross: $skew largest ratio [format %.4f $worst] on $arc; $twin [format %.4f $kit_worst] on $kit_arc, slowest arc [format %.4f $kit_slowest]"
-        cross::twin_check $skew $kit_slowest
+        lappend twin_ratios $kit_slowest
     }
+
+    # A twin that is not faster at either skew means the skew decks ran the
+    # locked models; its rows fail on this figure.
+    puts "twin_slowest_ratio = [format %.4f [tcl::mathfunc::max {*}$twin_ratios]]"
 } message]} {
-    puts stderr "cross: $message"
+    puts stderr "cross: [regsub {^cross: } $message {}]"
     exit 1
 }

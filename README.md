@@ -68,7 +68,7 @@ The pair benches load X with 5 fF and with 20 fF, and switch every pin under eve
 
 ### Cross corners
 
-The specification locks no skewed corner, but an SPL rise is slower at fs than at ss, because a narrow nfet_01v8_lvt near threshold carries less current there and the faster pMOS raises the restoring inverter's trip point. `benches/cross` therefore runs every arc and side state at fs and sf beside the locked ss corner of the same temperature, at 0.5, 6 and 50 fF, with the paired hd cell in the same decks, and rows `cross_CELL_fs` and `cross_CELL_sf` hold the largest ratio to 1. `doc/characterisation.rst` describes the bench. These are the figures of the sign-off run in `make test`:
+The specification locks no skewed corner, but an SPL rise is slower at fs than at ss, because a narrow nfet_01v8_lvt near threshold carries less current there and the faster pMOS raises the restoring inverter's trip point. `benches/cross` therefore runs every arc and side state at fs and sf beside the locked ss corner of the same temperature, at 0.5, 6 and 50 fF, with the paired hd cell in the same decks, and rows `cross_CELL_fs` and `cross_CELL_sf` hold the largest ratio to 1. The paired cell runs faster at both skews, and rows `cross_CELL_twin` hold its slowest arc to at most 0.99 times its value at ss, so decks that ran the locked models fail. `doc/characterisation.rst` describes the bench. These are the figures of the sign-off run in `make test`:
 
 | cell | corner | fs, largest ratio | arc that sets it | sf, largest ratio | paired cell's slowest arc, fs / sf |
 |---|---|---|---|---|---|
