@@ -138,7 +138,7 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - Row ``restore_mux2_margin`` holds the margin at every locked corner at 1.60, 1.80 and 1.95 V. fs is no locked corner, so the ``restore_mux2_level`` deck that sign-off wrote for ss_100C_1v60 at 1.95 V was run once outside CI with the fs model files in its header: trip point 0.778 V, low level 0.175 V, margin 0.603 V.
      - Row ``restore_mux2_margin``. fs is covered only by that one run.
    * - R8
-     - At fs -40 C, which is no locked corner, the resized ma_spl_mux2_1 rises in 608 ps behind nand2_1 against 204 ps for mux2_1, and its slowest arc (S to X rising, 688 ps) is 1.80 times mux2_1's slowest. sf and fs at 100 C and sf at -40 C stay below mux2_1 (ratios 0.64 to 0.94). These come from the ``restore_mux2_edge`` and ``pair_mux2`` decks that sign-off wrote for ss_n40C_1v60, run once outside CI with the sf or fs model files in their header and the temperature set.
+     - At fs -40 C, which is no locked corner, the resized ma_spl_mux2_1 rises in 608 ps behind nand2_1 against 204 ps for mux2_1, and its slowest arc (S to X rising, 688 ps) is 1.80 times mux2_1's slowest. Over every side state (P1) that arc takes 712 ps with A0 high and A1 low, 1.72 times. sf and fs at 100 C and sf at -40 C stay below mux2_1 (ratios 0.64 to 0.94). These come from the ``restore_mux2_edge`` and ``pair_mux2`` decks that sign-off wrote for ss_n40C_1v60, run once outside CI with the sf or fs model files in their header and the temperature set.
      - medium
      - The specification names no cross corner, so the locked ss corners bound them (X1).
      - Rows ``cross_mux2_fs`` and ``cross_mux2_sf`` of ``benches/cross``.
