@@ -39,11 +39,6 @@ proc cross::skew_header {text process skew} {
     return $text
 }
 
-# A plain decimal number; Tcl's own test takes nan and inf as well.
-proc cross::is_number {text} {
-    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]
-}
-
 # Label of a load, in fF.
 proc cross::load_label {load} {
     set femto [expr {round($load * 1e4) / 10.0}]
@@ -181,7 +176,6 @@ proc cross::delays {text cell cases vdd share} {
     set index -1
     foreach case $cases {
         incr index
-        set pin [dict get $case pin]
         foreach prefix [list o$index t$index] who {own twin} {
             foreach edge {rise fall} {
                 set delay [dict get $figures ${prefix}_$edge]
@@ -211,7 +205,7 @@ proc cross::ratios {locked skew} {
         foreach edge {rise fall} {
             foreach side {locked skew} {
                 set value [dict get [set $side] $label $edge]
-                if {![cross::is_number $value] || $value <= 0} {
+                if {![simulation::is_number $value] || $value <= 0} {
                     error "cross: $label $edge at the $side corner is $value"
                 }
             }
