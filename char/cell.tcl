@@ -21,6 +21,10 @@ proc cell_logic::load {root name} {
     foreach key {pass_node network diffusion_slews cross_ratio} {
         dict set found $key [expr {[info exists ::cell::$key] ? [set ::cell::$key] : ""}]
     }
+    dict set found stage [expr {[info exists ::cell::stage] ? $::cell::stage : "two"}]
+    if {[dict get $found stage] ni {one two}} {
+        error "cell: $path has output stage '[dict get $found stage]', neither one nor two"
+    }
     namespace delete ::cell
     if {[dict get $found name] ne $name} {
         error "cell: $path describes [dict get $found name], not $name"
@@ -39,8 +43,12 @@ proc cell_logic::load {root name} {
 
 # Value of a pass network node for a vector. The network is a list of
 # {node variable one zero}: the node passes `one` when the variable is 1 and
-# `zero` when it is 0, each another node, an input, VPWR or VGND.
+# `zero` when it is 0, each another node, an input, an input's complement
+# from a local inverter (!A), VPWR or VGND.
 proc cell_logic::node_value {cell node vector {depth 0}} {
+    if {[string index $node 0] eq "!" && [dict exists $vector [string range $node 1 end]]} {
+        return [expr {![dict get $vector [string range $node 1 end]]}]
+    }
     if {$node eq "VPWR"} {
         return 1
     }
@@ -70,16 +78,19 @@ proc cell_logic::node_value {cell node vector {depth 0}} {
     error "cell: pass network of [dict get $cell name] has no node $node"
 }
 
-# The pass node must follow the output over every vector.
+# The pass node must follow the output over every vector, or its complement
+# in a cell of one output stage.
 proc cell_logic::check_network {cell} {
+    set inverted [expr {[dict get $cell stage] eq "one"}]
     set output [lindex [dict get $cell outputs] 0]
     set node [dict get $cell pass_node]
     if {$node eq ""} {
         error "cell: [dict get $cell name] has a pass network but no pass node"
     }
     foreach vector [cell_logic::vectors [dict get $cell inputs]] {
-        if {[cell_logic::node_value $cell $node $vector] != [cell_logic::value $cell $output $vector]} {
-            error "cell: pass network of [dict get $cell name] gives $node != $output at [join [dict values $vector] {}]"
+        if {[cell_logic::node_value $cell $node $vector] != ([cell_logic::value $cell $output $vector] ^ $inverted)} {
+            set relation [expr {$inverted ? "== $output" : "!= $output"}]
+            error "cell: pass network of [dict get $cell name] gives $node $relation at [join [dict values $vector] {}]"
         }
     }
 }

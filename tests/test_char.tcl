@@ -21,7 +21,8 @@ raises "garbled line fails" {corners::read [file join $cases corners_garbled_lin
 raises "missing file fails" {corners::read [file join $cases corners_absent.toml]} "*cannot read*"
 
 # cell logic
-set mux [cell_logic::load $root ma_spl_mux2_1]
+set mux [cell_logic::load $cases tc_mux2_1]
+set carry [cell_logic::load $cases tc_carry_1]
 returns "A0 side states" {cell_logic::side_states $mux A0 X} {{{A1 0 S 0} positive} {{A1 1 S 0} positive}}
 returns "S side states" {cell_logic::side_states $mux S X} {{{A0 0 A1 1} positive} {{A0 1 A1 0} negative}}
 returns "S is non-unate" {cell_logic::sense [cell_logic::side_states $mux S X]} non_unate
@@ -36,7 +37,13 @@ set networks [file join $cases network]
 returns "carry network loads" {dict get [cell_logic::load $networks carry_good] name} carry_good
 returns "rows in another order load" {dict get [cell_logic::load $networks carry_order] name} carry_order
 returns "pass node at A=0 B=1 C=1" {cell_logic::node_value [cell_logic::load $networks carry_good] N {A 0 B 1 C 1}} 1
-returns "committed carry cell loads" {dict get [cell_logic::load $root ma_spl_maj3_1] network} {{N A N1 N0} {N1 B VPWR C} {N0 B C VGND}}
+returns "committed carry cell loads" {dict get [cell_logic::load $root ma_spl_maj3_1] network} {{N A N1 N0} {N1 B VGND !C} {N0 B !C VPWR}}
+returns "committed mux cell loads" {dict get [cell_logic::load $root ma_spl_mux2_1] stage} one
+returns "one-stage network with complemented leaves loads" {dict get [cell_logic::load $networks carry_one] stage} one
+returns "complemented leaf at A=1 B=0 C=0" {cell_logic::node_value [cell_logic::load $networks carry_one] N {A 1 B 0 C 0}} 1
+raises "one-stage node that follows X fails" {cell_logic::load $networks carry_one_uninverted} "*gives N == X at 000"
+raises "unknown output stage fails" {cell_logic::load $networks carry_stage} "*output stage 'three'*"
+returns "a description without a stage is two-stage" {dict get [cell_logic::load $networks carry_good] stage} two
 raises "leaves swapped fail" {cell_logic::load $networks carry_swapped} "*gives N != X at 100"
 raises "loop fails" {cell_logic::load $networks carry_loop} "*loops through*"
 raises "missing node fails" {cell_logic::load $networks carry_missing} "*has no node N0"
@@ -54,11 +61,11 @@ proc search_slews {runs pin} {
     }
     return [lsort -unique -real $found]
 }
-returns "gate pin takes the gate index" {char::pin_slews [cell_logic::load $root ma_spl_maj3_1] A} $char::slews
+returns "gate pin takes the gate index" {char::pin_slews $carry A} $char::slews
 returns "diffusion pin takes the library's index" {char::pin_slews $mux A0} $char::diffusion_slews
-returns "diffusion pin takes its cell's own index" {char::pin_slews [cell_logic::load $root ma_spl_maj3_1] C} {0.13 0.25 0.45 0.85 1.5}
+returns "diffusion pin takes its cell's own index" {char::pin_slews $carry C} {0.13 0.25 0.45 0.85 1.5}
 returns "a cell's own index reaches the plan" \
-    {search_slews [plan::runs [cell_logic::load $root ma_spl_maj3_1]] C} \
+    {search_slews [plan::runs $carry] C} \
     {0.13 0.25 0.45 0.85 1.5}
 
 # plan and budget
@@ -76,7 +83,7 @@ foreach name $names {
 }
 report "library plan within the budget" [expr {$library > 0 && $library <= $char::budget}] "$library transients"
 set status [run [file join $root char char.tcl] --plan ma_spl_mux2_1]
-report "char.tcl prints its plan first" [expr {[lindex $status 0] == 0 && [string match "char: planned 1296 transients*" [lindex $status 1]]}] $status
+report "char.tcl prints its plan first" [expr {[lindex $status 0] == 0 && [string match "char: planned 1152 transients*" [lindex $status 1]]}] $status
 
 # ngspice output
 returns "values read" {dict get [results::parse [slurp [file join $cases ngspice_good.txt]]] c_a_rise_0} 2.14585E-14
@@ -196,9 +203,9 @@ raises "unsettled output fails the reduction" {results::reduce $mux $corner $run
 set figures [results::reduce $mux $corner $runs $values]
 set text "[liberty::header tt_025C_1v80 1.8 25][liberty::fragment $mux $figures]\}\n"
 report "fragment parses" [expr {![catch {liberty::parse $text} group]}] $group
-set cell [lindex [liberty::groups $group cell ma_spl_mux2_1] 0]
+set cell [lindex [liberty::groups $group cell tc_mux2_1] 0]
 returns "area from the sites" {liberty::attribute $cell area} 17.5168
-returns "own footprint" {liberty::attribute $cell cell_footprint} ma_spl_mux2
+returns "own footprint" {liberty::attribute $cell cell_footprint} tc_mux2
 set small [liberty::read_cell [file join $cases liberty_small.lib] tc_buf_1]
 set table [lindex [liberty::groups [lindex [liberty::groups [lindex [liberty::groups $small pin X] 0] timing] 0] cell_rise] 0]
 returns "lookup at a grid point" {liberty::lookup $table 0.3 0.005} 0.5

@@ -1,0 +1,27 @@
+# two-stage carry with a diffusion input
+
+namespace eval ::cell {
+    variable name          tc_carry_1
+    variable ports         {A B C VGND VNB VPB VPWR X}
+    variable inputs        {A B C}
+    variable outputs       {X}
+    variable function      {X = (A & B) | (A & C) | (B & C)}
+    # C reaches the sources of the pass network; A and B drive gates only
+    variable diffusion     {C}
+    # C carries the diffusion of both C pass devices and a met1 run, so buf_1
+    # alone gives it a 113 ps edge at ss_n40C_1v60; the index starts above it
+    variable diffusion_slews {0.13 0.25 0.45 0.85 1.5}
+    # restored node of the pass network, labelled in the layout
+    variable pass_node     N
+    # pass network as {node variable one zero}, from the root; BDD order A, B, C,
+    # with the node of C taken as the pin and the leaves on the rails
+    variable network       {{N A N1 N0} {N1 B VPWR C} {N0 B C VGND}}
+    variable three_state   {}
+    variable clocks        {}
+    # largest ratio of any arc at fs and sf to the locked ss corner of the same
+    # temperature, rounded up; benches/cross measures it in make test, and
+    # tools/derate_check.tcl holds these to its figures
+    variable cross_ratio   {ss_100C_1v60 {fs 0.99 sf 0.85} ss_n40C_1v60 {fs 1.22 sf 0.94}}
+    variable paired        sky130_fd_sc_hd__maj3_1
+    variable sites         26
+}
