@@ -25,7 +25,8 @@ namespace eval sizing {
             two {inv_w 0.42 pass_w 1.0 pass_nf 2 restore_l 0.5 restore_w 0.42
                  trip_nw 1.5 trip_nf 1 trip_pw 0.42 out_nw 0.65 out_pw 0.65 out_pf 1}
             one {inv_w 0.42 leaf_nw 0.42 leaf_pw 0.42 pass_w 1.0 pass_nf 2
-                 restore_l 0.5 restore_w 0.42 out_nw 1.5 out_nf 1 out_pw 0.42 out_pf 1}
+                 restore_l 0.5 restore_w 0.42 out_nw 1.5 out_nf 1 out_pw 0.42 out_pf 1
+                 out_pl 0.15}
         }
         ma_spl_maj3_1 {
             two {inv_w 0.42 c_w 1.0 c_nf 2 rail_w 0.5 a_w 1.5 a_nf 3 restore_l 0.5
@@ -33,7 +34,7 @@ namespace eval sizing {
                  out_pw 1.0 out_pf 2}
             one {inv_w 0.42 leaf_nw 0.42 leaf_pw 0.42 c_w 1.0 c_nf 2 rail_w 0.5
                  a_w 1.5 a_nf 3 restore_l 0.5 restore_w 0.42 out_nw 2.0 out_nf 1
-                 out_pw 0.42 out_pf 1}
+                 out_pw 0.42 out_pf 1 out_pl 0.15}
         }
     }
 }
@@ -65,13 +66,13 @@ proc sizing::device {name drain gate source body model w l {nf 1}} {
     return [join $lines \n]
 }
 
-proc sizing::inverter {name out in pw nw {pf 1} {nmodel {}} {nf 1}} {
+proc sizing::inverter {name out in pw nw {pf 1} {nmodel {}} {nf 1} {pl 0.15}} {
     variable nfet
     variable pfet
     if {$nmodel eq {}} {
         set nmodel $nfet
     }
-    return [join [list [device ${name}p $out $in VPWR VPB $pfet $pw 0.15 $pf] \
+    return [join [list [device ${name}p $out $in VPWR VPB $pfet $pw $pl $pf] \
                        [device ${name}n $out $in VGND VNB $nmodel $nw 0.15 $nf]] \n]
 }
 
@@ -117,7 +118,7 @@ proc sizing::netlist {cell stage point} {
             lappend lines [device Mpass0 N SB A0B VNB $lvt [dict get $p pass_w] 0.15 [dict get $p pass_nf]]
             lappend lines [device Mpass1 N S A1B VNB $lvt [dict get $p pass_w] 0.15 [dict get $p pass_nf]]
             lappend lines [device Mrestore N X VPWR VPB $pfet [dict get $p restore_w] [dict get $p restore_l]]
-            lappend lines [inverter Mo X N [dict get $p out_pw] [dict get $p out_nw] [dict get $p out_pf] $lvt [dict get $p out_nf]]
+            lappend lines [inverter Mo X N [dict get $p out_pw] [dict get $p out_nw] [dict get $p out_pf] $lvt [dict get $p out_nf] [dict get $p out_pl]]
         }
         ma_spl_maj3_1,two {
             lappend lines ".subckt $cell A B C VGND VNB VPB VPWR X"
@@ -145,7 +146,7 @@ proc sizing::netlist {cell stage point} {
             lappend lines [device Mpass_a1 N A N1 VNB $lvt [dict get $p a_w] 0.15 [dict get $p a_nf]]
             lappend lines [device Mpass_a0 N AB N0 VNB $lvt [dict get $p a_w] 0.15 [dict get $p a_nf]]
             lappend lines [device Mrestore N X VPWR VPB $pfet [dict get $p restore_w] [dict get $p restore_l]]
-            lappend lines [inverter Mo X N [dict get $p out_pw] [dict get $p out_nw] [dict get $p out_pf] $lvt [dict get $p out_nf]]
+            lappend lines [inverter Mo X N [dict get $p out_pw] [dict get $p out_nw] [dict get $p out_pf] $lvt [dict get $p out_nf] [dict get $p out_pl]]
         }
         default {
             error "sizing: no $stage-stage topology for $cell"

@@ -88,7 +88,7 @@ proc sizing::sites {cell stage point} {
             # the leaf inverters share the pass strip at its two ends
             set n [list [list [strip 1] 0] {*}[pass_strips [list [list $pass_w $pass_nf] [list $pass_w $pass_nf]] 2] \
                         [list [folded $out_nw $out_nf] 1]]
-            set p [list [list [strip 3] 0] [list $restore 0] [list [strip $out_pf] 0]]
+            set p [list [list [strip 3] 0] [list $restore 0] [list [expr {[strip $out_pf] + $out_pl - 0.15}] 0]]
         }
         ma_spl_maj3_1,two {
             set n [list [list [strip 2] 0] {*}[pass_strips [list [list $a_w $a_nf] [list $a_w $a_nf]] 2] \
@@ -98,7 +98,7 @@ proc sizing::sites {cell stage point} {
         ma_spl_maj3_1,one {
             set n [list [list [strip 2] 0] [list [strip 1] 0] {*}[pass_strips [list [list $a_w $a_nf] [list $a_w $a_nf]] 2] \
                         {*}[pass_strips [list [list $c_w $c_nf] [list $c_w $c_nf]]] [list [folded $out_nw $out_nf] 1]]
-            set p [list [list [strip 3] 0] [list $restore 0] [list [strip $out_pf] 0]]
+            set p [list [list [strip 3] 0] [list $restore 0] [list [expr {[strip $out_pf] + $out_pl - 0.15}] 0]]
         }
     }
     set length [expr {max([row_length $n], [row_length $p])}]

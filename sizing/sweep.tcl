@@ -206,6 +206,10 @@ proc sweep::read_limits {output} {
         if {![string match "row *" $line]} {
             continue
         }
+        if {[regexp {^row (\S+), not measured: } $line -> row]} {
+            dict set limits $row {unmeasured {}}
+            continue
+        }
         if {![regexp {^row (\S+), (met|missed) on the schematic: \S+(?: \S+)? \((at most|at least) ([-0-9.e]+)\)} $line -> row verdict sense bound]} {
             error "sweep: cannot read '$line'"
         }
@@ -257,6 +261,11 @@ proc sweep::group {where} {
 proc sweep::table {results} {
     set table {}
     foreach {values limits} $results {
+        dict for {row limit} $limits {
+            if {[lindex $limit 0] eq "unmeasured"} {
+                lappend table [list $row all nan {} unmeasured {} 0]
+            }
+        }
         set grouped {}
         foreach entry $values {
             lassign $entry row where value unit
@@ -271,6 +280,9 @@ proc sweep::table {results} {
                 continue
             }
             lassign [dict get $limits $row] kind bound
+            if {$kind eq "unmeasured"} {
+                continue
+            }
             set value [worst $kind $list]
             lappend table [list $row $where $value $unit $kind $bound [holds $kind $bound $value]]
         }

@@ -37,8 +37,8 @@ set networks [file join $cases network]
 returns "carry network loads" {dict get [cell_logic::load $networks carry_good] name} carry_good
 returns "rows in another order load" {dict get [cell_logic::load $networks carry_order] name} carry_order
 returns "pass node at A=0 B=1 C=1" {cell_logic::node_value [cell_logic::load $networks carry_good] N {A 0 B 1 C 1}} 1
-returns "committed carry cell loads" {dict get [cell_logic::load $root ma_spl_maj3_1] network} {{N A N1 N0} {N1 B VGND !C} {N0 B !C VPWR}}
-returns "committed mux cell loads" {dict get [cell_logic::load $root ma_spl_mux2_1] stage} one
+returns "committed carry cell loads" {dict get [cell_logic::load $root ma_spl_maj3_1] network} {{N A N1 N0} {N1 B VPWR C} {N0 B C VGND}}
+returns "committed mux cell loads" {dict get [cell_logic::load $root ma_spl_mux2_1] stage} two
 returns "one-stage network with complemented leaves loads" {dict get [cell_logic::load $networks carry_one] stage} one
 returns "complemented leaf at A=1 B=0 C=0" {cell_logic::node_value [cell_logic::load $networks carry_one] N {A 1 B 0 C 0}} 1
 raises "one-stage node that follows X fails" {cell_logic::load $networks carry_one_uninverted} "*gives N == X at 000"
@@ -83,7 +83,7 @@ foreach name $names {
 }
 report "library plan within the budget" [expr {$library > 0 && $library <= $char::budget}] "$library transients"
 set status [run [file join $root char char.tcl] --plan ma_spl_mux2_1]
-report "char.tcl prints its plan first" [expr {[lindex $status 0] == 0 && [string match "char: planned 1152 transients*" [lindex $status 1]]}] $status
+report "char.tcl prints its plan first" [expr {[lindex $status 0] == 0 && [string match "char: planned 1296 transients*" [lindex $status 1]]}] $status
 
 # ngspice output
 returns "values read" {dict get [results::parse [slurp [file join $cases ngspice_good.txt]]] c_a_rise_0} 2.14585E-14

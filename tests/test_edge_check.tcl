@@ -47,11 +47,14 @@ raises "aborted transient fails" {simulation::check_output [slurp [file join $ca
 
 # sign-off values
 set values [file join $cases values_near.csv]
-returns "rise read" {simulation::read_value $values restore_mux2_rise tt_025C_1v80 ps} 115.5
-raises "missing fall fails" {simulation::read_value [file join $cases values_no_fall.csv] restore_mux2_fall tt_025C_1v80 ps} "*no restore_mux2_fall at tt_025C_1v80"
-raises "garbled value fails" {simulation::read_value [file join $cases values_garbled.csv] restore_mux2_rise tt_025C_1v80 ps} "*not a number: 11x.749"
-raises "row twice fails" {simulation::read_value [file join $cases values_twice.csv] restore_mux2_rise tt_025C_1v80 ps} "*appears twice"
-raises "delay in ns fails" {simulation::read_value [file join $cases values_unit.csv] restore_mux2_rise tt_025C_1v80 ps} "*in 'ns', expected 'ps'"
+returns "node rise read" {simulation::read_value $values restore_mux2_node_rise tt_025C_1v80 ps} 115.5
+raises "missing node fall fails" {simulation::read_value [file join $cases values_no_fall.csv] restore_mux2_node_fall tt_025C_1v80 ps} "*no restore_mux2_node_fall at tt_025C_1v80"
+returns "X falls on the node's rise in one stage" {dict get [edge::rows one] fall} restore_mux2_node_rise
+returns "X rises on the node's rise in two stages" {dict get [edge::rows two] rise} restore_mux2_node_rise
+raises "unknown stage fails" {edge::rows three} "no output stage 'three'"
+raises "garbled value fails" {simulation::read_value [file join $cases values_garbled.csv] restore_mux2_node_rise tt_025C_1v80 ps} "*not a number: 11x.749"
+raises "row twice fails" {simulation::read_value [file join $cases values_twice.csv] restore_mux2_node_rise tt_025C_1v80 ps} "*appears twice"
+raises "delay in ns fails" {simulation::read_value [file join $cases values_unit.csv] restore_mux2_node_rise tt_025C_1v80 ps} "*in 'ns', expected 'ps'"
 
 # netlists: the cell's own beside the kit cells' fixtures, in one folder
 set extracted [file join $root build test_edge_check netlists]

@@ -40,10 +40,14 @@ raises "missing file fails" {level::bench_low [file join $cases no_such.csv] $wh
 
 # devices taken from the CDL by connection
 proc summary {devices} {
-    return [lmap device $devices {dict with device {list $name $drain $gate $source $body $w $l $nf}}]
+    return [lmap device $devices {expr {$device eq {} ? [continue] : [dict with device {list $name $drain $gate $source $body $w $l $nf}]}}]
 }
-returns "mux2 pass and restore devices found" {summary [level::devices [file join $root cdl ma_spl_mux2_1.cdl]]} \
+returns "two-stage pass and restore devices found" {summary [level::devices [file join $cases two_stage.cdl]]} \
     {{XMpass1 N S A1 VNB 1.0 0.15 2.0} {XMrestore N NB VPWR VPB 0.42 0.5 1.0}}
+returns "one-stage pass, restore and leaf devices found" {summary [level::devices [file join $cases one_stage.cdl]]} \
+    {{XMpass1 N S A1B VNB 0.5 0.15 1.0} {XMrestore N X VPWR VPB 0.42 0.5 1.0} {XMl1n A1B A1 VGND VNB 0.42 0.15 1.0}}
+raises "one-stage cell without its leaf pull-down fails" {level::devices [file join $cases one_stage_no_leaf.cdl]} \
+    "0 nfets between A1B and VGND with gate A1, expected one"
 returns "source first and continuation read" {summary [level::devices [file join $cases continued.cdl]]} \
     {{XMpass1 A1 S N VNB 1.0 0.15 2.0} {XMrestore VPWR NB N VPB 0.42 0.5 1.0}}
 raises "two restore pfets fail" {level::devices [file join $cases two_restore.cdl]} "2 pfets between N and VPWR, expected one"
@@ -52,7 +56,7 @@ raises "missing length fails" {level::devices [file join $cases no_length.cdl]} 
 raises "missing netlist fails" {level::devices [file join $cases no_such.cdl]} "cannot read*"
 
 # deck lines of the lone devices
-lassign [level::devices [file join $root cdl ma_spl_mux2_1.cdl]] pass restore
+lassign [level::devices [file join $cases two_stage.cdl]] pass restore
 returns "pass nfet gate high, source on the driver" {simulation::transistor_line $pass {gate vpwr body 0 A1 a1 N n}} \
     "xXMpass1 n vpwr a1 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 m=1"
 returns "restore pfet gate low" {simulation::transistor_line $restore {gate 0 body vpwr VPWR vpwr N n}} \
@@ -70,7 +74,7 @@ raises "missing subcircuit fails" {simulation::subcircuit [file join $cases cell
 raises "open subcircuit fails" {simulation::subcircuit [file join $cases cells.spice] open_cell} "*open_cell has no .ends"
 
 # the whole check, with ngspice
-set cdl [file join $root cdl ma_spl_mux2_1.cdl]
+set cdl [file join $cases two_stage.cdl]
 lassign [run $tool $cdl [file join $cases values_near.csv] tt_025C_1v80] code output
 report "bench 5 mV above the second simulation passes" \
     [expr {$code == 0 && [string match "*bench 0.0921 V*second simulation 0.0871 V*difference +5.0 mV (limit 15 mV)*pass" $output]}] "exit $code: $output"

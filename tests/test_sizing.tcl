@@ -74,8 +74,12 @@ returns "row line read" {
 returns "row line without a unit read" {
     sweep::read_limits "row restore_mux2_margin, missed on the schematic: 0.19 (at least 0.2) at ss_n40C_1v60"
 } {restore_mux2_margin {min 0.2}}
-raises "garbled row line fails" {sweep::read_limits "row restore_mux2_node_rise, not measured: 3 of 3 runs gave no value"} \
-    "*cannot read 'row restore_mux2_node_rise, not measured*"
+raises "row line without its bound fails" {sweep::read_limits "row restore_mux2_node_rise, met on the schematic: 477.8 ps at ss_n40C_1v60"} \
+    "*cannot read 'row restore_mux2_node_rise, met*"
+
+set unmeasured [sweep::read_limits [slurp [file join $cases limits_unmeasured.txt]]]
+returns "row not measured read" {dict get $unmeasured cross_mux2_fs} {unmeasured {}}
+returns "row not measured is a miss" {lindex [sweep::table [list {} $unmeasured]] 0} {cross_mux2_fs all nan {} unmeasured {} 0}
 
 # the table keeps each set of seeds and the worst supply
 set limits {restore_mux2_node_rise {max 811} restore_mux2_node_rise_mismatch {max 811} restore_mux2_margin {min 0.2}}

@@ -2,6 +2,7 @@
 # Restore bench delays against a transient of our own
 
 source [file join [file dirname [file normalize [info script]]] simulation.tcl]
+source [file join $simulation::root char cell.tcl]
 
 namespace eval edge {
     variable share 0.02
@@ -131,6 +132,16 @@ proc edge::agree {bench second} {
     return [expr {abs($bench - $second) <= [limit $second]}]
 }
 
+# the restore row of each X edge: X follows the pass node in a two-stage cell
+# and its complement in a one-stage cell
+proc edge::rows {stage} {
+    switch -- $stage {
+        two {return {rise restore_mux2_node_rise fall restore_mux2_node_fall}}
+        one {return {rise restore_mux2_node_fall fall restore_mux2_node_rise}}
+    }
+    error "no output stage '$stage'"
+}
+
 proc edge::main {arguments} {
     variable cell
     if {[llength $arguments] != 3} {
@@ -142,9 +153,10 @@ proc edge::main {arguments} {
     if {[catch {
         lassign [simulation::corner $corner] process vdd temp
         set netlists [netlists $extracted]
+        set rows [rows [dict get [cell_logic::load $simulation::root $cell] stage]]
         set bench {}
         foreach direction {rise fall} {
-            lappend bench [simulation::read_value $values restore_mux2_$direction $corner ps]
+            lappend bench [simulation::read_value $values [dict get $rows $direction] $corner ps]
         }
 
         # simulate, after removing the waves of an earlier run
@@ -166,8 +178,8 @@ proc edge::main {arguments} {
 
     set agreed 1
     foreach direction {rise fall} bench_delay $bench second_delay $second {
-        puts [format "edge_check: %s A1 to X %s at %s: bench %.2f ps (restore_mux2_%s), second simulation %.2f ps, difference %+.2f ps (limit %.2f ps)" \
-            $cell $direction $corner $bench_delay $direction $second_delay [expr {$bench_delay - $second_delay}] [limit $second_delay]]
+        puts [format "edge_check: %s A1 to X %s at %s: bench %.2f ps (%s), second simulation %.2f ps, difference %+.2f ps (limit %.2f ps)" \
+            $cell $direction $corner $bench_delay [dict get $rows $direction] $second_delay [expr {$bench_delay - $second_delay}] [limit $second_delay]]
         if {![agree $bench_delay $second_delay]} {
             set agreed 0
         }

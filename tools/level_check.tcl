@@ -8,26 +8,39 @@ namespace eval level {
     variable driver sky130_fd_sc_hd__nand2_1
 }
 
-# Find the pass nfet from A1 to N with gate S, and the restore pfet from
-# VPWR to N, in a cell's CDL.
+# Find the pass nfet to N with gate S, and the restore pfet from VPWR to N,
+# in a cell's CDL. In a one-stage cell the pass nfet comes from A1B, which the
+# leaf nfet from A1B to VGND holds low; in a two-stage cell it comes from A1.
 proc level::devices {path} {
     set devices [simulation::transistors $path]
-    set pass [simulation::transistor $devices nfet {A1 N} S]
+    set leaf {}
+    if {![catch {simulation::transistor $devices nfet {A1B N} S} pass]} {
+        set leaf [simulation::transistor $devices nfet {A1B VGND} A1]
+    } else {
+        set pass [simulation::transistor $devices nfet {A1 N} S]
+    }
     set restore [simulation::transistor $devices pfet {VPWR N} {}]
-    return [list $pass $restore]
+    return [list $pass $restore $leaf]
 }
 
-# Write the DC deck, in which nand2_1 with both inputs high drives the
-# source of the pass nfet, gate high, against the restore pfet held fully on.
+# Write the DC deck: the pass nfet, gate high, against the restore pfet held
+# fully on. Its source is held by nand2_1 with both inputs high, or in a
+# one-stage cell by the leaf nfet with its gate high.
 proc level::deck {devices driver_text process vdd temp} {
     variable driver
-    lassign $devices pass restore
-    set lines [list "* pass node low level behind $driver, restore pMOS fully on"]
+    lassign $devices pass restore leaf
+    set lines [list "* pass node low level, restore pMOS fully on"]
     lappend lines {*}[simulation::models $process]
-    lappend lines ".temp $temp" $driver_text
+    lappend lines ".temp $temp"
     lappend lines "vdd vpwr 0 $vdd"
-    lappend lines [simulation::instance xdriver $driver $driver_text {A vpwr B vpwr VGND 0 VNB 0 VPB vpwr VPWR vpwr Y a1}]
-    lappend lines [simulation::transistor_line $pass {gate vpwr body 0 A1 a1 N n}]
+    if {$leaf eq {}} {
+        lappend lines $driver_text
+        lappend lines [simulation::instance xdriver $driver $driver_text {A vpwr B vpwr VGND 0 VNB 0 VPB vpwr VPWR vpwr Y a1}]
+        lappend lines [simulation::transistor_line $pass {gate vpwr body 0 A1 a1 N n}]
+    } else {
+        lappend lines [simulation::transistor_line $leaf {gate vpwr body 0 A1B a1 VGND 0}]
+        lappend lines [simulation::transistor_line $pass {gate vpwr body 0 A1B a1 N n}]
+    }
     lappend lines [simulation::transistor_line $restore {gate 0 body vpwr VPWR vpwr N n}]
     lappend lines ".control" "op" "let low_v = v(n)" "print low_v" ".endc" ".end"
     return [join $lines \n]\n

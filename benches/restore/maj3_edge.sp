@@ -22,14 +22,13 @@ xnandkit0 high ramp 0 0 vpwr vpwr ckit0 sky130_fd_sc_hd__nand2_1
 xkit0 low high ckit0 0 0 vpwr vpwr xkit0 sky130_fd_sc_hd__maj3_1
 cloadkit0 xkit0 0 5f
 
-* C falling complements to a rising leaf, so the pass node rises and X falls
 .tran 1p 12n
-.meas tran rise1_s trig v(c1) val='vdd/2' fall=1 targ v(x1) val='vdd/2' fall=1
-.meas tran fall1_s trig v(c1) val='vdd/2' rise=1 targ v(x1) val='vdd/2' rise=1
-.meas tran rise0_s trig v(c0) val='vdd/2' fall=1 targ v(x0) val='vdd/2' fall=1
-.meas tran fall0_s trig v(c0) val='vdd/2' rise=1 targ v(x0) val='vdd/2' rise=1
-.meas tran node_rise_ps param='max(rise1_s, rise0_s) * 1e12'
+.meas tran fall1_s trig v(c1) val='vdd/2' fall=1 targ v(x1) val='vdd/2' fall=1
+.meas tran rise1_s trig v(c1) val='vdd/2' rise=1 targ v(x1) val='vdd/2' rise=1
+.meas tran fall0_s trig v(c0) val='vdd/2' fall=1 targ v(x0) val='vdd/2' fall=1
+.meas tran rise0_s trig v(c0) val='vdd/2' rise=1 targ v(x0) val='vdd/2' rise=1
 .meas tran node_fall_ps param='max(fall1_s, fall0_s) * 1e12'
+.meas tran node_rise_ps param='max(rise1_s, rise0_s) * 1e12'
 .meas tran kit_fall1_s trig v(ckit1) val='vdd/2' fall=1 targ v(xkit1) val='vdd/2' fall=1
 .meas tran kit_rise1_s trig v(ckit1) val='vdd/2' rise=1 targ v(xkit1) val='vdd/2' rise=1
 .meas tran kit_fall0_s trig v(ckit0) val='vdd/2' fall=1 targ v(xkit0) val='vdd/2' fall=1

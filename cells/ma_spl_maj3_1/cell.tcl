@@ -6,15 +6,19 @@ namespace eval ::cell {
     variable inputs        {A B C}
     variable outputs       {X}
     variable function      {X = (A & B) | (A & C) | (B & C)}
-    # one output stage: X gates the restore pMOS, and C reaches the pass
-    # network through a local inverter, so no pin is a diffusion input
-    variable stage         one
-    variable diffusion     {}
+    # two output stages: a restoring inverter on N gates the restore pMOS, and
+    # an output inverter drives X
+    variable stage         two
+    # C reaches the sources of the pass network; A and B drive gates only
+    variable diffusion     {C}
+    # C carries the diffusion of both C pass devices and a met1 run, so buf_1
+    # alone gives it a 113 ps edge at ss_n40C_1v60; the index starts above it
+    variable diffusion_slews {0.13 0.25 0.45 0.85 1.5}
     # restored node of the pass network, labelled in the layout
     variable pass_node     N
     # pass network as {node variable one zero}, from the root; BDD order A, B, C,
-    # with complemented leaves, so N is the majority's complement
-    variable network       {{N A N1 N0} {N1 B VGND !C} {N0 B !C VPWR}}
+    # with the node of C taken as the pin and the leaves on the rails
+    variable network       {{N A N1 N0} {N1 B VPWR C} {N0 B C VGND}}
     variable three_state   {}
     variable clocks        {}
     # largest ratio of any arc at fs and sf to the locked ss corner of the same

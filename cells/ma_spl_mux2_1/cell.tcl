@@ -6,14 +6,15 @@ namespace eval ::cell {
     variable inputs        {A0 A1 S}
     variable outputs       {X}
     variable function      {X = (S & A1) | (!S & A0)}
-    # one output stage: X gates the restore pMOS, and A0 and A1 reach the pass
-    # network through local inverters, so no pin is a diffusion input
-    variable stage         one
-    variable diffusion     {}
+    # two output stages: a restoring inverter on N gates the restore pMOS, and
+    # an output inverter drives X
+    variable stage         two
+    # A0 and A1 reach the sources of the pass network
+    variable diffusion     {A0 A1}
     # restored node of the pass network, labelled in the layout
     variable pass_node     N
     # pass network as {node variable one zero}, from the root
-    variable network       {{N S !A1 !A0}}
+    variable network       {{N S A1 A0}}
     variable three_state   {}
     variable clocks        {}
     # largest ratio of any arc at fs and sf to the locked ss corner of the same

@@ -14,11 +14,12 @@ xbufkit low 0 0 vpwr vpwr a0kit sky130_fd_sc_hd__buf_1
 xkit a0kit a1kit high 0 0 vpwr vpwr xkit sky130_fd_sc_hd__mux2_1
 cloadkit xkit 0 5f
 
+* A1 falling complements to a rising leaf, so the pass node rises and X falls
 .tran 1p 12n
-.meas tran fall_s trig v(a1) val='vdd/2' fall=1 targ v(x) val='vdd/2' fall=1
-.meas tran rise_s trig v(a1) val='vdd/2' rise=1 targ v(x) val='vdd/2' rise=1
-.meas tran node_fall_ps param='fall_s * 1e12'
-.meas tran node_rise_ps param='rise_s * 1e12'
+.meas tran node_rise_s trig v(a1) val='vdd/2' fall=1 targ v(x) val='vdd/2' fall=1
+.meas tran node_fall_s trig v(a1) val='vdd/2' rise=1 targ v(x) val='vdd/2' rise=1
+.meas tran node_rise_ps param='node_rise_s * 1e12'
+.meas tran node_fall_ps param='node_fall_s * 1e12'
 .meas tran kit_fall_s trig v(a1kit) val='vdd/2' fall=1 targ v(xkit) val='vdd/2' fall=1
 .meas tran kit_rise_s trig v(a1kit) val='vdd/2' rise=1 targ v(xkit) val='vdd/2' rise=1
 .meas tran kit_fall_ps param='kit_fall_s * 1e12'
