@@ -16,7 +16,7 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - A restore pMOS of 0.42/0.15 um beats a depth-2 pass chain driven by buf_1 at ss: the node settles at 0.93 V, above the trip point, and the cell sticks. Behind nand2_1 it is still at 1.6 V after 28 ns. Sign-off drives pins from ideal sources and passes.
      - high
      - The restore pMOS is 0.42 um wide with L = ``restore_length`` (0.5 um) from the template, and is never scaled with drive.
-     - ``tools/check_devices.tcl`` (restore L at least 0.5 um, tests in ``tests/test_devices.tcl``), rows ``restore_mux2_margin``, ``restore_mux2_low`` and ``restore_mux2_fall`` of ``benches/restore``, and in ``make crosscheck`` ``tools/level_check.tcl`` (the bench's low level against a lone nand2_1, pass nfet and restore pfet, within 15 mV) and ``tools/edge_check.tcl`` (the bench's rise and fall against a deck of its own with crossings found from the waveform, within 2 % or 2 ps).
+     - ``tools/check_devices.tcl`` (restore L at least 0.5 um, tests in ``tests/test_devices.tcl``), rows ``restore_mux2_margin``, ``restore_mux2_low`` and ``restore_mux2_node_fall`` of ``benches/restore``, and in ``make crosscheck`` ``tools/level_check.tcl`` (the bench's low level against a lone nand2_1, pass nfet and restore pfet, within 15 mV) and ``tools/edge_check.tcl`` (the bench's rise and fall against a deck of its own with crossings found from the waveform, within 2 % or 2 ps).
    * - O2
      - Arcs of diffusion inputs characterised behind buf_1 cannot agree with the arcs check, which drives the pin from an ideal ramp (A0 to X falling, 199 ps ideal against 164 ps behind buf_1 at tt).
      - high
@@ -30,8 +30,8 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - O4, B5
      - MAJ(A, B, C) needs 10 nFETs in two strips, 11 to 14 sites against maj3_1's 8.
      - medium
-     - Cell area comes from the stick diagram. The hd area is a comparison, never a limit. ma_spl_maj3_1 has 12 pass fingers in one strip, and with its inverters, restore and output it takes 26 sites.
-     - The README cell table and the Area section of each datasheet: ma_spl_mux2_1 takes 14 sites against mux2_1's 9, and ma_spl_maj3_1 takes 26 against maj3_1's 8.
+     - Cell area comes from the recorded sizing (S1). The hd area is a comparison, and stretch rows ``area_mux2`` and ``area_maj3`` hold it. ma_spl_maj3_1 has 12 pass fingers in one strip, and with its inverters, restore and output it takes 25 sites.
+     - The README cell table and the Area section of each datasheet: ma_spl_mux2_1 takes 14 sites against mux2_1's 9, and ma_spl_maj3_1 takes 25 against maj3_1's 8.
    * - O5
      - The chain study had nothing to set, because every cell restores its own output.
      - medium
@@ -116,12 +116,12 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - The first redraw folded the 1.5 um restoring pull-down into three 0.5 um fingers. Near threshold at ss -40 C an nfet_01v8_lvt of 0.5 um carries 0.99 uA/um against 2.14 uA/um at 1.5 um (Vgs 0.7 V, Vds 0.8 V, one operating-point deck), so the folded cell rose in 679 ps behind buf_1 at ss -40 C against 512 ps with the fingers merged in the same extraction.
      - high
      - The pull-down is drawn unfolded, with its gate along the strip. The pass devices stay two 0.5 um fingers each, because unfolded they would cost about three more sites. With them merged as well, the same extraction rises in 453 ps.
-     - Rows ``restore_mux2_rise`` and ``restore_mux2_rise_mismatch``.
+     - Rows ``restore_mux2_node_rise`` and ``restore_mux2_node_rise_mismatch``.
    * - W1
      - A1 to X through buf_1, 5 fF, ss 100 C. The pass node reaches about 0.83 V fast and then creeps, the restoring inverter (nfet_01v8 0.65 um against pfet_01v8 0.42 um) trips at 0.75 V, and X rises in 685 ps against mux2_1's 248 ps.
      - high
      - The restoring pull-down is nfet_01v8_lvt 1.5 um in one piece, and the pass devices are nfet_01v8_lvt 1.0 um. In the ``pair_mux2`` deck the rise went from 667 to 244 ps at ss 100 C (mux2_1 260 ps).
-     - Rows ``restore_mux2_trip`` (at most 0.8 V) and ``restore_mux2_rise`` (at most 811 ps, every corner).
+     - Rows ``restore_mux2_trip`` (at most 0.8 V) and ``restore_mux2_node_rise`` (at most 811 ps, every corner).
    * - W2
      - The 1.0 um lvt pull-down design rises in 392 ps at ss 100 C but 824 ps at ss -40 C and 1354 ps at fs -40 C, so a Liberty file at ss 100 C alone understates the worst rise.
      - high
@@ -130,8 +130,8 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - W3
      - Mismatch spreads the cold rise by 11 to 33 % of the mean.
      - high
-     - Row ``restore_mux2_rise_mismatch`` holds every one of 30 mismatch samples at ss_n40C_1v60 to 811 ps. ``make test`` gives 405 to 626 ps, sigma 56 ps.
-     - Row ``restore_mux2_rise_mismatch``.
+     - Row ``restore_mux2_node_rise_mismatch`` holds every one of 30 mismatch samples at ss_n40C_1v60 to 811 ps. ``make test`` gives 405 to 626 ps, sigma 56 ps.
+     - Row ``restore_mux2_node_rise_mismatch``.
    * - W4
      - The fight margin is smallest at fs, hot, at high VDD.
      - medium
@@ -170,12 +170,12 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - M2
      - In the first drawing, with 0.5 um C pass devices and a 1.5 um pull-down, C to X rising behind nand2_1 at ss_n40C_1v60 took 864 ps (A high, B low) and 885 ps (A low, B high) against 893 ps. Over 30 mismatch samples, 9 were over and the worst took 1298 ps (``signoff sim`` of ``restore_maj3_edge``, run once outside CI).
      - high
-     - The C pass devices became two fingers of 0.5 um and the pull-down 2.0 um (23 sites), which gave 708 ps with 2 of 30 samples still over (893.3 and 956.4 ps). The root devices then became three fingers, the pull-down 2.5 um and the output pMOS two fingers of 0.5 um (26 sites). The edge deck drives both pass paths and keeps the slower.
-     - Rows ``restore_maj3_rise``, ``restore_maj3_fall`` and ``restore_maj3_rise_mismatch``.
+     - The C pass devices became two fingers of 0.5 um and the pull-down 2.0 um (23 sites), which gave 708 ps with 2 of 30 samples still over (893.3 and 956.4 ps). The root devices then became three fingers, the pull-down 2.5 um and the output pMOS two fingers of 0.5 um (26 sites). The recorded sizing (S1) later narrowed the pull-down to 2.0 um against a 0.2 um long restoring pMOS (25 sites). The edge deck drives both pass paths and keeps the slower.
+     - Rows ``restore_maj3_node_rise``, ``restore_maj3_node_fall`` and ``restore_maj3_node_rise_mismatch``.
    * - M3
-     - Behind buf_1 with 5 fF, B to X rising at ss_n40C_1v60 takes 946.5 ps and A to X 864.8 ps, against 893 ps, maj3_1's slowest arc in the kit's Liberty at 50 ps and 5 fF, and 1.21 times maj3_1's slowest arc behind buf_1 in the same deck over every side state (1.26 when each pin switched under one side state only, P1). At 50 ps the Liberty gives 822 and 835 ps, because buf_1 gives B and A a slower edge than 50 ps. ma_spl_maj3_1's falls are faster than maj3_1's at both ss corners.
+     - Behind buf_1 with 5 fF, B to X rising at ss_n40C_1v60 takes 980.2 ps and A to X 897.3 ps, against 893 ps, maj3_1's slowest arc in the kit's Liberty at 50 ps and 5 fF, and 1.26 times maj3_1's slowest arc behind buf_1 in the same deck over every side state. At 50 ps the Liberty gives 868 and 855 ps, because buf_1 gives B and A a slower edge than 50 ps. ma_spl_maj3_1's falls are faster than maj3_1's at both ss corners. The 25-site drawing (S1) is 3.6 % slower here than the 26-site one (946.5 ps).
      - medium
-     - None yet. In a resized copy of the first drawing's extracted netlist (C devices at 1.0 um, ideal 150 ps ramp on A, B high, C low, 6 fF), A to X rising took 823 ps with a 1.5 um pull-down and 923 ps with 2.0 um, and a 1.0 um rail device left it at 823 ps. The larger pull-down that the C path needs for its mismatch margin (M2) slows these arcs.
+     - None yet. In a resized copy of the first drawing's extracted netlist (C devices at 1.0 um, ideal 150 ps ramp on A, B high, C low, 6 fF), A to X rising took 823 ps with a 1.5 um pull-down and 923 ps with 2.0 um, and a 1.0 um rail device left it at 823 ps. The larger pull-down that the C path needs for its mismatch margin (M2) slows these arcs. The sweep (S1) found no point of 25 sites or fewer that holds every other row and this one.
      - Row ``pair_maj3_slowest``, on ``signoff/pending``, and the stretch row ``pair_maj3_worst``.
    * - M4
      - In the first routed block with ma_spl_maj3_1, the router left met1 shorts between each carry net and the next cell's B run. Pin C's grid point lay between the cell's own N run (y 0.765 to 0.905 um) and its B run (y 1.45 to 1.615 um), 0.14 um from each, so a wire out of C could neither pass on met1 nor clear the B run.
@@ -215,18 +215,48 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - X1
      - One ratio for the slowest arc hides the arcs that a cross corner hurts most. At fs -40 C the slowest arc of ma_spl_maj3_1 is 1.08 times its ss -40 C value, but its carry arc (C to X) is 1.21 times and the A1 arc of ma_spl_mux2_1 1.20 times, and a stand-in of the block's carry path loses about 265 ps there against 183 ps of slack.
      - high
-     - ``benches/cross`` takes every arc and side state at 0.5, 6 and 50 fF at fs and sf against the locked ss corner of the same temperature, and reports the largest ratio. In ``make test`` that is 1.1862 for ma_spl_mux2_1 (A1 to X rising, A0 low, S high, 6 fF) and 1.2108 for ma_spl_maj3_1 (C to X rising, A high, B low, 6 fF) at fs -40 C, and at most 0.99 elsewhere. Until a row holds, the ratio stands in the datasheet and the Liberty comment as a late derate, and ``block/timing.tcl`` applies it to every ma_ cell: the block's worst setup slack at ss_n40C_1v60 goes from 0.183 to -0.449 ns. One derate for every arc of a cell is pessimistic for the arcs that a skew hurts less, such as B to X on the carry path.
+     - ``benches/cross`` takes every arc and side state at 0.5, 6 and 50 fF at fs and sf against the locked ss corner of the same temperature, and reports the largest ratio. In ``make test`` that is 1.1862 for ma_spl_mux2_1 (A1 to X rising, A0 low, S high, 6 fF) and 1.1378 for ma_spl_maj3_1 (C to X rising, A high, B low, 6 fF) at fs -40 C, and at most 0.99 elsewhere. Until a row holds, the ratio stands in the datasheet and the Liberty comment as a late derate, and ``block/timing.tcl`` applies it to every ma_ cell: the block's worst setup slack at ss_n40C_1v60 goes from 0.146 to -0.266 ns. One derate for every arc of a cell is pessimistic for the arcs that a skew hurts less, such as B to X on the carry path.
      - Rows ``cross_mux2_fs``, ``cross_mux2_sf``, ``cross_maj3_fs`` and ``cross_maj3_sf`` (the two fs rows on ``signoff/pending``), ``tools/derate_check.tcl`` (recorded ratios against the bench) and ``tools/cross_check.tcl`` (the carry arc again in a deck of its own, within 1 %) in ``make crosscheck``, and ``tests/test_cross.tcl``.
    * - X3
      - A deck that loads its own cross-corner models still runs ss, because sign-off replaces a deck's model lines with the corner's. A copy of the pair deck with the fs section added gave S to X in 637 ps at ss_n40C_1v60, the ss value, so every cross row would read 1.000.
      - high
      - ``benches/cross`` is a command bench that writes its own decks, with a copy of ``$SIGNOFF_HEADER`` in which the three process files of ss are replaced by those of fs or sf. It stops unless each appears exactly once, and runs the kit twin in the same decks. Rows ``cross_mux2_twin`` and ``cross_maj3_twin`` hold the twin's slowest arc at either skew to at most 0.99 times its slowest arc at ss (0.65 and 0.979 for mux2_1 at fs and sf -40 C, 0.65 and 0.986 for maj3_1). A first version stopped the bench instead, which the sign-off run counts as a crash and not as a caught fault.
      - The fault ``cross_deck_on_locked_models`` of the sign-off run, which writes the ss header for each skew and must fail row ``cross_mux2_twin``, and the header cases of ``tests/test_cross.tcl``.
+   * - X2
+     - In a one-stage cell the slow edge is X falling, because X falls when the pass node creeps up, and a mismatch row on X rising samples the fast edge. On the plan's stand-ins at ss -40 C the one-stage creep edge spread from 286 to 443 ps over 30 seeds while its X rise took 307 ps.
+     - high
+     - The restore rows are named by the pass node's edge: ``restore_CELL_node_rise``, ``restore_CELL_node_fall`` and ``restore_CELL_node_rise_mismatch``. In the two-stage cells the node's rise is X rising. The one-stage decks in ``sizing/one_stage`` measure X falling after the node's rise, and the sweep puts the 30-sample row there. Stages are compared on every row and on the slowest arc of the pair bench.
+     - Rows ``restore_mux2_node_rise_mismatch`` and ``restore_maj3_node_rise_mismatch``, the one-stage points of ``doc/sizing.rst``, and ``tools/edge_check.tcl``, which maps each X edge to its row by the cell's stage (tests in ``tests/test_edge_check.tcl``).
+   * - X4
+     - Sizing to the smallest area against 30 fixed samples sizes to the edge of one draw. Two sets of 30 seeds of the same circuit differ by 14 % in their worst sample, and a redraw that renumbers devices draws new samples.
+     - medium
+     - The sweep runs 60 samples of the cold rise and judges seeds 1 to 30 and 31 to 60 apart, and a point is accepted only if both hold. The sets differed by up to 27 % on the same netlist (u2 of ma_spl_maj3_1, 1236 and 976 ps; t4 of ma_spl_mux2_1, 861 and 1023 ps). Sign-off's row stays at 30 samples.
+     - ``sweep::group`` in ``sizing/sweep.tcl`` with its cases in ``tests/test_sizing.tcl`` (sample 30 in set A, 31 in set B, 61 refused), and both sets of every point in ``doc/sizing.rst``.
+   * - X5
+     - An lvt pass strip holds fingers of at most 0.5 um, and fs near threshold punishes exactly those, so a sweep that models wider fingers than can be drawn, or runs only at the locked corners, picks points that fail at fs.
+     - medium
+     - The sweep writes each device as its drawn fingers, and a finger wider than 0.5 um only as one device with its gate along the strip, which the site estimate counts as such and refuses in a strip. Every point runs the cross-corner rows at both ss corners. Pass devices of one 0.5 um finger put fs at ss 100 C over 1 in every two-stage point that tried them (t2, t3, t5 and u3), and a lower trip point takes the fs ratio at ss -40 C from 1.21 to 1.14 for ma_spl_maj3_1.
+     - ``sizing/sites.tcl`` with its case of a 0.55 um finger in ``tests/test_sizing.tcl``, the cross columns of ``doc/sizing.rst``, and rows ``cross_mux2_fs`` and ``cross_maj3_fs``.
+   * - S1
+     - The widths of both cells were set by hand against the rows, one at a time, and no record showed that a smaller cell would fail. A synthesis flow maps by Liberty area, so a cell larger than its kit twin is never picked: ma_spl_mux2_1 is 1.56 times mux2_1 and ma_spl_maj3_1 3.25 times maj3_1.
+     - high
+     - ``sizing/`` sweeps points of both output stages on a netlist calibrated to the extracted cells (within 5 % on every figure compared) and records every row at every corner. ma_spl_maj3_1 takes 25 sites instead of 26: its restoring pull-down is 2.0 um against a 0.2 um long restoring pMOS (point u11), which lowers the trip point. Every two-stage point of 24 sites or fewer missed the cold rise over at least one seed set. ma_spl_mux2_1 keeps its 14 sites: every two-stage point of 12 or 13 sites missed the cold rise over one seed set or more and the 20 fF row, and a longer restoring pMOS at 14 sites (t8) slowed its slowest arc at tt by 43 %. Every one-stage point missed a cross-corner row (S2). Neither cell reaches the plan's 13 and 21 sites, which a sweep made without the two seed sets, the cross-corner rows and the 20 fF rows reported, and both stay above their twins' area.
+     - ``doc/sizing.rst`` with ``sizing/results``, ``tests/test_sizing.tcl`` (the tables equal their generator's output), and stretch rows ``area_mux2`` (17.52 against 11.26 um2) and ``area_maj3`` (31.28 against 12.01 um2).
+   * - S2
+     - A one-stage cell, in which the output inverter restores and the inputs reach the network through local inverters, has no diffusion input and runs faster on its slowest arc, but its X fall into a large load depends on X itself turning the restore pMOS on.
+     - high
+     - Every one-stage point misses ``cross_mux2_sf`` or ``cross_maj3_sf`` at ss -40 C, at 1.08 to 1.09, whatever its pass and output widths (m1 to m5, j1 to j4), on X falling into 50 fF after the pass node rises. The node sits a threshold below VPWR until X has fallen far enough to turn the restore pMOS on, and at sf the output pMOS is fast enough to hold X back. A longer output pMOS (m6) leaves X rising into 50 fF short of its rail. Both cells keep two stages, so their diffusion inputs, the 'tool:' arcs rows and ``benches/diffusion`` stay.
+     - The one-stage points of ``doc/sizing.rst`` and the decks of ``sizing/one_stage``, and rows ``cross_mux2_sf`` and ``cross_maj3_sf``.
+   * - S3
+     - Sign-off's figure ``CELL.area_um2`` is the bounding box of the cell's GDS, which includes the nwell's 0.19 um overhang on each side and the implants above VPWR and below VGND: 21.82 um2 for ma_spl_mux2_1 and 38.02 um2 for ma_spl_maj3_1, against the abutment boxes of 17.52 and 31.28 um2 that the LEF and Liberty give and a mapper uses. The kit's areas, the bounds of the area rows, are abutment boxes.
+     - low
+     - None in sign-off, whose figure cannot be changed here, and rows ``area_mux2`` and ``area_maj3`` are stretch rows, so nothing fails and no pending row can stand. Their about text says which area they read, and the abutment area is the sites times 1.2512 um2, as the characteriser writes it.
+     - The Liberty area from the sites in ``tests/test_char.tcl``, and the sign-off check ``lef`` (the LEF size against the GDS).
    * - D1
      - A draw of 24 random mutations against commit a5ddf67 (seed 20261220) left three that sign off within the rows' margins, each narrowed in schematic and layout together: the output pMOS of ma_spl_maj3_1 from 1.0 to 0.9 um (C to X rise at ss -40 C 597.9 to 606.8 ps), its output nMOS from 0.65 to 0.6 um (fall at ss 100 C 543.4 to 547.3 ps), and the output pMOS of ma_spl_mux2_1 from 0.65 to 0.6 um (rise at ss -40 C 512.3 to 522.5 ps).
      - low
-     - None in sign-off. Each survivor is a legal design point that meets every row, and a row tight enough to catch a 2 % move would fail on the next honest resize. Such drift shows as a change of the committed ``cdl/`` and Liberty files, which the rebuilt check holds until the views are written again. The recorded sizing sweep that each cell still lacks will name the chosen widths and the rows that set them, so a review can see such a change against it.
-     - ``mission:case:fault_draw_survivors`` in ``signoff/pending``, until the recorded sizing exists.
+     - None in sign-off. Each survivor is a legal design point that meets every row, and a row tight enough to catch a 2 % move would fail on the next honest resize. None of the three widths changes a cell's sites. Such drift shows as a change of the committed ``cdl/`` and Liberty files, which the rebuilt check holds until the views are written again, and against the recorded sizing (S1), which names each cell's widths.
+     - ``doc/sizing.rst`` and ``sizing/netlist.tcl`` (the chosen widths), and the rebuilt check.
    * - E1
      - After a device changed in both schematic and layout, ``make`` stopped in its extraction, because ``signoff extract`` held the layout to the committed ``cdl/``, which ``make`` writes only later.
      - medium
@@ -235,5 +265,5 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - P1
      - The pair decks switched each pin under one side state only. They missed maj3_1's slowest arc (C to X falling with A low and B high), so ma_spl_maj3_1 read 1.26 times its pair at ss_n40C_1v60 instead of 1.21, and the mux deck missed its own slowest arc at fs (S to X with A0 high and A1 low).
      - medium
-     - ``benches/pair/write.tcl`` writes both decks from the cell descriptions, with every side state of every pin at 5 and 20 fF, and the step capped at 5 ps. Rows ``pair_mux2_slowest_20f`` (935 ps) and ``pair_maj3_slowest_20f`` (1024 ps) hold each cell's slowest arc at 20 fF to its pair's in the kit's ss_n40C_1v60 Liberty at 50 ps. ma_spl_mux2_1 takes 908 ps there and ma_spl_maj3_1 1112 ps (B to X rising, A high, C low), which stands in ``signoff/pending``.
+     - ``benches/pair/write.tcl`` writes both decks from the cell descriptions, with every side state of every pin at 5 and 20 fF, and the step capped at 5 ps. Rows ``pair_mux2_slowest_20f`` (935 ps) and ``pair_maj3_slowest_20f`` (1024 ps) hold each cell's slowest arc at 20 fF to its pair's in the kit's ss_n40C_1v60 Liberty at 50 ps. ma_spl_mux2_1 takes 908 ps there and ma_spl_maj3_1 1146 ps (B to X rising, A high, C low), which stands in ``signoff/pending``.
      - ``tests/test_pair_decks.tcl`` (the committed decks equal the generator's, and every side state, edge and load is measured and counted), and the pair rows of the sign-off run.

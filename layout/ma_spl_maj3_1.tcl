@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] procs.tcl]
 namespace eval layout {
 
-begin ma_spl_maj3_1 26
+begin ma_spl_maj3_1 25
 
 # B inverter: B to BB
 diffusion ndiff 0.20 0.235 0.92 0.655
@@ -133,16 +133,16 @@ via_li 7.19 0.495
 wire metal1 7.12 0.38 7.335 2.72
 
 # restoring pull-down, one unfolded lvt gate, NB above and VGND below
-diffusion ndiff 7.635 0.135 10.135 0.815
-wire poly 7.41 0.40 10.265 0.55
+diffusion ndiff 7.635 0.135 9.635 0.815
+wire poly 7.41 0.40 9.765 0.55
 wire poly 7.41 0.40 7.56 1.025
-lvt 7.635 0.40 10.135 0.55
-foreach x {7.78 8.22 8.665 9.105 9.55 9.99} {
+lvt 7.635 0.40 9.635 0.55
+foreach x {7.78 8.22 8.665 9.05 9.49} {
     rect ndiffc [expr {$x - 0.085}] 0.175 [expr {$x + 0.085}] 0.345
     rect ndiffc [expr {$x - 0.085}] 0.605 [expr {$x + 0.085}] 0.775
 }
-wire locali 7.595 0 10.175 0.345
-wire locali 7.595 0.605 10.175 0.775
+wire locali 7.595 0 9.675 0.345
+wire locali 7.595 0.605 9.675 0.775
 
 # N to the pull-down gate, the restore drain and the restoring pMOS gate
 poly_contact 7.53 1.16 vertical
@@ -151,46 +151,48 @@ poly_contact 7.53 2.25 vertical
 wire poly 7.395 2.245 8.935 2.395
 
 # restore pMOS and restoring pMOS sharing VPWR, one contact on N
-diffusion pdiff 7.635 1.485 9.22 1.905
+# The restoring pMOS is longer than the floor, which sets the trip point low.
+set trip_length 0.2
+set trip_end [expr {8.785 + $trip_length}]
+diffusion pdiff 7.635 1.485 [expr {$trip_end + 0.285}] 1.905
 rect poly 7.92 1.355 8.42 2.035
-gate 8.86 1.355 2.395 0.15
+rect poly 8.785 1.355 $trip_end 2.395
 diffusion_contact pdiff 7.78 {1.61}
 wire locali 7.445 1.53 7.865 1.86
 diffusion_contact pdiff 8.645 {1.61}
 wire locali 8.56 1.53 8.73 2.72
-diffusion_contact pdiff 9.075 {1.61}
+diffusion_contact pdiff [expr {$trip_end + 0.14}] {1.61}
 
 # NB from the pull-down row to the restore gate, the restoring drain and the output gates
 wire poly 8.035 0.995 8.305 1.355
 poly_contact 8.17 1.16 vertical
 wire locali 8.085 0.605 8.255 1.325
-wire locali 8.99 0.605 9.16 1.86
-wire locali 10.005 0.605 10.175 1.245
-wire locali 10.005 1.075 10.72 1.245
-poly_contact 10.635 1.16 vertical
-wire poly 10.50 0.995 10.925 1.325
+wire locali [expr {$trip_end + 0.055}] 0.605 [expr {$trip_end + 0.225}] 1.86
+wire locali [expr {$trip_end + 0.055}] 1.075 10.38 1.245
+poly_contact 10.295 1.16 vertical
+wire poly 10.16 0.995 10.585 1.325
 
 # output inverter NB to X, pMOS in two fingers with VPWR outside
-diffusion ndiff 10.49 0.235 11.21 0.885
-diffusion pdiff 10.49 1.485 11.64 1.985
-gate 10.85 0.105 2.115 0.15
-gate 11.28 1.175 2.115 0.15
-wire poly 10.775 1.175 11.355 1.325
-diffusion_contact ndiff 10.635 {0.36}
-wire locali 10.55 0 10.72 0.61
-diffusion_contact pdiff 10.635 {1.65}
-wire locali 10.55 1.57 10.72 2.72
-diffusion_contact pdiff 11.495 {1.65}
-wire locali 11.41 1.57 11.58 2.72
-diffusion_contact ndiff 11.065 {0.335}
-diffusion_contact pdiff 11.065 {1.65}
-wire locali 10.98 0.255 11.15 1.90
+diffusion ndiff 10.15 0.235 10.87 0.885
+diffusion pdiff 10.15 1.485 11.30 1.985
+gate 10.51 0.105 2.115 0.15
+gate 10.94 1.175 2.115 0.15
+wire poly 10.435 1.175 11.015 1.325
+diffusion_contact ndiff 10.295 {0.36}
+wire locali 10.21 0 10.38 0.61
+diffusion_contact pdiff 10.295 {1.65}
+wire locali 10.21 1.57 10.38 2.72
+diffusion_contact pdiff 11.155 {1.65}
+wire locali 11.07 1.57 11.24 2.72
+diffusion_contact ndiff 10.725 {0.335}
+diffusion_contact pdiff 10.725 {1.65}
+wire locali 10.64 0.255 10.81 1.90
 
 # pins
 pin A input 5.105 1.435 5.435 1.615
 pin B input 0.085 0.695 0.52 1.36
 pin C input 2.725 0.66 3.055 0.935
-pin X output 10.965 0.995 11.15 1.90
+pin X output 10.625 0.995 10.81 1.90
 
 finish
 }

@@ -19,19 +19,21 @@ namespace eval sizing {
     # the wiring above as extracted, so it is scaled up until they agree.
     variable wiring_scale 1.3
 
-    # defaults of every point; a point names only what it changes
+    # defaults of every point, the cells as drawn before the sweep; a point
+    # names only what it changes
     variable defaults {
         ma_spl_mux2_1 {
             two {inv_w 0.42 pass_w 1.0 pass_nf 2 restore_l 0.5 restore_w 0.42
-                 trip_nw 1.5 trip_nf 1 trip_pw 0.42 out_nw 0.65 out_pw 0.65 out_pf 1}
+                 trip_nw 1.5 trip_nf 1 trip_pw 0.42 trip_pl 0.15 out_nw 0.65 out_pw 0.65
+                 out_pf 1}
             one {inv_w 0.42 leaf_nw 0.42 leaf_pw 0.42 pass_w 1.0 pass_nf 2
                  restore_l 0.5 restore_w 0.42 out_nw 1.5 out_nf 1 out_pw 0.42 out_pf 1
                  out_pl 0.15}
         }
         ma_spl_maj3_1 {
             two {inv_w 0.42 c_w 1.0 c_nf 2 rail_w 0.5 a_w 1.5 a_nf 3 restore_l 0.5
-                 restore_w 0.42 trip_nw 2.5 trip_nf 1 trip_pw 0.42 out_nw 0.65
-                 out_pw 1.0 out_pf 2}
+                 restore_w 0.42 trip_nw 2.5 trip_nf 1 trip_pw 0.42 trip_pl 0.15
+                 out_nw 0.65 out_pw 1.0 out_pf 2}
             one {inv_w 0.42 leaf_nw 0.42 leaf_pw 0.42 c_w 1.0 c_nf 2 rail_w 0.5
                  a_w 1.5 a_nf 3 restore_l 0.5 restore_w 0.42 out_nw 2.0 out_nf 1
                  out_pw 0.42 out_pf 1 out_pl 0.15}
@@ -107,7 +109,7 @@ proc sizing::netlist {cell stage point} {
             lappend lines [device Mpass0 N SB A0 VNB $lvt [dict get $p pass_w] 0.15 [dict get $p pass_nf]]
             lappend lines [device Mpass1 N S A1 VNB $lvt [dict get $p pass_w] 0.15 [dict get $p pass_nf]]
             lappend lines [device Mrestore N NB VPWR VPB $pfet [dict get $p restore_w] [dict get $p restore_l]]
-            lappend lines [inverter Mi NB N [dict get $p trip_pw] [dict get $p trip_nw] 1 $lvt [dict get $p trip_nf]]
+            lappend lines [inverter Mi NB N [dict get $p trip_pw] [dict get $p trip_nw] 1 $lvt [dict get $p trip_nf] [dict get $p trip_pl]]
             lappend lines [inverter Mo X NB [dict get $p out_pw] [dict get $p out_nw] [dict get $p out_pf]]
         }
         ma_spl_mux2_1,one {
@@ -131,7 +133,7 @@ proc sizing::netlist {cell stage point} {
             lappend lines [device Mpass_a1 N A N1 VNB $lvt [dict get $p a_w] 0.15 [dict get $p a_nf]]
             lappend lines [device Mpass_a0 N AB N0 VNB $lvt [dict get $p a_w] 0.15 [dict get $p a_nf]]
             lappend lines [device Mrestore N NB VPWR VPB $pfet [dict get $p restore_w] [dict get $p restore_l]]
-            lappend lines [inverter Mi NB N [dict get $p trip_pw] [dict get $p trip_nw] 1 $lvt [dict get $p trip_nf]]
+            lappend lines [inverter Mi NB N [dict get $p trip_pw] [dict get $p trip_nw] 1 $lvt [dict get $p trip_nf] [dict get $p trip_pl]]
             lappend lines [inverter Mo X NB [dict get $p out_pw] [dict get $p out_nw] [dict get $p out_pf]]
         }
         ma_spl_maj3_1,one {

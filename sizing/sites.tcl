@@ -82,7 +82,7 @@ proc sizing::sites {cell stage point} {
         ma_spl_mux2_1,two {
             set n [list [list [strip 1] 0] {*}[pass_strips [list [list $pass_w $pass_nf] [list $pass_w $pass_nf]]] \
                         [list [folded $trip_nw $trip_nf] 1] [list [strip 1] 0]]
-            set p [list [list [strip 1] 0] [list $restore 0] [list [strip 1] 0] [list [strip $out_pf] 0]]
+            set p [list [list [strip 1] 0] [list $restore 0] [list [expr {[strip 1] + $trip_pl - 0.15}] 0] [list [strip $out_pf] 0]]
         }
         ma_spl_mux2_1,one {
             # the leaf inverters share the pass strip at its two ends
@@ -93,7 +93,7 @@ proc sizing::sites {cell stage point} {
         ma_spl_maj3_1,two {
             set n [list [list [strip 2] 0] {*}[pass_strips [list [list $a_w $a_nf] [list $a_w $a_nf]] 2] \
                         {*}[pass_strips [list [list $c_w $c_nf] [list $c_w $c_nf]]] [list [folded $trip_nw $trip_nf] 1] [list [strip 1] 0]]
-            set p [list [list [strip 2] 0] [list $restore 0] [list [strip 1] 0] [list [strip $out_pf] 0]]
+            set p [list [list [strip 2] 0] [list $restore 0] [list [expr {[strip 1] + $trip_pl - 0.15}] 0] [list [strip $out_pf] 0]]
         }
         ma_spl_maj3_1,one {
             set n [list [list [strip 2] 0] [list [strip 1] 0] {*}[pass_strips [list [list $a_w $a_nf] [list $a_w $a_nf]] 2] \

@@ -3,7 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases sizing]
-source [file join $root sizing sweep.tcl]
+source [file join $root sizing table.tcl]
 source [file join $root tests harness.tcl]
 
 # points files
@@ -39,7 +39,8 @@ raises "short channel fails" {sizing::netlist ma_spl_mux2_1 one {restore_l 0.14}
 
 # site estimates, against the drawn two-stage cells
 returns "drawn mux2 is 14 sites" {sizing::sites ma_spl_mux2_1 two {}} 14
-returns "drawn maj3 is 26 sites" {sizing::sites ma_spl_maj3_1 two {}} 26
+returns "maj3 before the sweep is 26 sites" {sizing::sites ma_spl_maj3_1 two {}} 26
+returns "maj3 at point u11 is 25 sites" {sizing::sites ma_spl_maj3_1 two {trip_nw 2.0 trip_pl 0.2}} 25
 returns "a wide finger is drawn along the strip" {
     expr {[sizing::sites ma_spl_mux2_1 one {pass_w 1.0 pass_nf 1}] > [sizing::sites ma_spl_mux2_1 one {pass_w 0.5 pass_nf 1}]}
 } 1
@@ -92,5 +93,17 @@ returns "set B holds" {
 } {restore_mux2_node_rise_mismatch {ss_n40C_1v60 set B} 594.2 ps max 811 1}
 returns "margin takes the worst supply" {lsearch -inline -index 0 $table restore_mux2_margin} \
     {restore_mux2_margin ss_n40C_1v60 0.19 V min 0.2 0}
+
+# the recorded tables against their generator
+foreach {cell short} {ma_spl_mux2_1 mux2 ma_spl_maj3_1 maj3} {
+    set points [lsort [glob [file join $root sizing points ${short}_*.points]]]
+    set table [table::write $cell [file join $root sizing results $short.csv] $points]
+    returns "doc/sizing/$short.rst is the generator's" {expr {$table eq [slurp [file join $root doc sizing $short.rst]]}} 1
+}
+returns "every recorded point has a points line" {
+    llength [dict keys [table::read_results [file join $root sizing results mux2.csv]]]
+} [llength [dict keys [dict merge {*}[lmap path [glob [file join $root sizing points mux2_*.points]] {sweep::read_points $path}]]]]
+raises "garbled result line fails" {table::read_results [file join $cases results_garbled.csv]} "*cannot read 'm1,one,x1*"
+raises "result without its title fails" {table::read_results [file join $cases values.csv]} "*is no sweep result"
 
 finish

@@ -11,9 +11,9 @@ module ma_spl_maj3_1 (X, A, B, C);
     assign X = (A & B) | (A & C) | (B & C);
 
     specify
-        (A => X) = (0.222, 0.385);
-        (B => X) = (0.256, 0.432);
-        (C => X) = (0.098, 0.356);
+        (A => X) = (0.225, 0.417);
+        (B => X) = (0.258, 0.464);
+        (C => X) = (0.102, 0.394);
     endspecify
 endmodule
 `endcelldefine

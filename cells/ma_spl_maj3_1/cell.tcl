@@ -24,7 +24,7 @@ namespace eval ::cell {
     # largest ratio of any arc at fs and sf to the locked ss corner of the same
     # temperature, rounded up; benches/cross measures it in make test, and
     # tools/derate_check.tcl holds these to its figures
-    variable cross_ratio   {ss_100C_1v60 {fs 0.99 sf 0.85} ss_n40C_1v60 {fs 1.22 sf 0.94}}
+    variable cross_ratio   {ss_100C_1v60 {fs 0.97 sf 0.86} ss_n40C_1v60 {fs 1.14 sf 0.96}}
     variable paired        sky130_fd_sc_hd__maj3_1
-    variable sites         26
+    variable sites         25
 }

@@ -236,7 +236,7 @@ C {lab_pin.sym} -220 340 0 0 {name=l43 sig_type=std_logic lab=NB}
 N -140 340 -100 340 {lab=VPB}
 C {lab_pin.sym} -100 340 2 0 {name=l44 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 40 340 0 0 {name=Mip
-L=0.15
+L=0.2
 W=0.42
 nf=1
 mult=1
@@ -258,7 +258,7 @@ N 60 340 100 340 {lab=VPB}
 C {lab_pin.sym} 100 340 2 0 {name=l48 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 580 0 0 {name=Min
 L=0.15
-W=2.5
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

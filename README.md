@@ -11,11 +11,13 @@ Every cell draws an hvtp band along VPWR (y = 2.34 to 2.72 um), because every hd
 | cell | function | paired hd cell | sites | area um2 (hd) | devices (hd) | state |
 |---|---|---|---|---|---|---|
 | ma_spl_mux2_1 | X = S ? A1 : A0 | mux2_1 | 14 | 17.52 (11.26) | 9, 11 drawn (12) | drawn, LVS and DRC clean, characterised at the three corners, restore and diffusion benches pass, routed in the block |
-| ma_spl_maj3_1 | X = MAJ(A, B, C) | maj3_1 | 26 | 32.53 (10.01) | 15, 22 drawn (14) | drawn, LVS and DRC clean, characterised at the three corners, restore and diffusion benches pass, routed in the block; its slowest arc at ss_n40C_1v60 is open |
+| ma_spl_maj3_1 | X = MAJ(A, B, C) | maj3_1 | 25 | 31.28 (10.01) | 15, 22 drawn (14) | drawn, LVS and DRC clean, characterised at the three corners, restore and diffusion benches pass, routed in the block; its slowest arc at ss_n40C_1v60 is open |
 
 ma_spl_mux2_1 has two nfet_01v8_lvt fingers of 0.5 um in each pass device, an nfet_01v8_lvt pull-down of 1.5 um against a pfet_01v8 of 0.42 um in the restoring inverter, and an output inverter of 0.65 um each.
 
-ma_spl_maj3_1 maps the carry's decision diagram (order A, B, C) onto six nfet_01v8_lvt pass devices, with its leaves on VPWR and VGND, so only C reaches a source. The two C devices are two fingers of 0.5 um, the two root devices three, and the two rail devices one. Its restoring pull-down is one unfolded nfet_01v8_lvt of 2.5 um and its output pMOS two fingers of 0.5 um, because the pass node charges through two devices in series and its cold rise must hold over mismatch. The pass strip is one diffusion of 12 fingers.
+ma_spl_maj3_1 maps the carry's decision diagram (order A, B, C) onto six nfet_01v8_lvt pass devices, with its leaves on VPWR and VGND, so only C reaches a source. The two C devices are two fingers of 0.5 um, the two root devices three, and the two rail devices one. Its restoring pull-down is one unfolded nfet_01v8_lvt of 2.0 um against a restoring pMOS 0.2 um long, which sets the trip point low, and its output pMOS is two fingers of 0.5 um, because the pass node charges through two devices in series and its cold rise must hold over mismatch. The pass strip is one diffusion of 12 fingers.
+
+Both cells are sized for the smallest area that meets every row, by the sweep in `sizing/`, and keep two output stages. `doc/sizing.rst` gives every point tried, with its figures and the command that ran it. A one-stage cell misses the sf rows at ss -40 C, and every smaller two-stage point misses the cold rise over one of two sets of 30 seeds. Both cells stay larger than their hd twins (stretch rows `area_mux2` and `area_maj3`), so an area-driven mapper will not pick them.
 
 The other cells, the adder slice and the studies are listed in `signoff/pending` until they are built. Each characterised cell has a datasheet in `doc/datasheets/`.
 
@@ -37,7 +39,7 @@ At the datasheet's point (150 ps input transition, 6 fF), the characterised dela
 | ss_100C_1v60 | 277 / 417 | 302 / 728 | 458 / 480 | 453 / 772 |
 | ss_n40C_1v60 | 535 / 443 | 307 / 832 | 751 / 526 | 481 / 872 |
 
-Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 405 to 626 ps (sigma 56 ps), against the 811 ps bound of row `restore_mux2_rise_mismatch`. Rises are slowest cold, and slower still at fs -40 C, which the next section bounds.
+Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 405 to 626 ps (sigma 56 ps), against the 811 ps bound of row `restore_mux2_node_rise_mismatch`. Rises are slowest cold, and slower still at fs -40 C, which the next section bounds.
 
 ### ma_spl_maj3_1 at the locked corners
 
@@ -45,11 +47,11 @@ These figures come from the same run. The rise and fall are C to X with C driven
 
 | corner | trip point (V) | low level (V) | least margin (V) | rise / fall (ps) | maj3_1 rise / fall (ps) | slowest arc (ps) | over maj3_1's |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.652 | 0.101 | 0.541 | 103 / 321 | 180 / 399 | 382 | 0.98 |
-| ss_100C_1v60 | 0.622 | 0.106 | 0.516 | 290 / 543 | 302 / 692 | 615 | 0.91 |
-| ss_n40C_1v60 | 0.632 | 0.050 | 0.582 | 598 / 511 | 306 / 791 | 947 | 1.21 |
+| tt_025C_1v80 | 0.641 | 0.101 | 0.526 | 107 / 355 | 180 / 399 | 414 | 1.06 |
+| ss_100C_1v60 | 0.616 | 0.106 | 0.510 | 303 / 584 | 302 / 692 | 654 | 0.96 |
+| ss_n40C_1v60 | 0.620 | 0.050 | 0.570 | 631 / 565 | 306 / 791 | 980 | 1.26 |
 
-Over 30 mismatch samples at ss_n40C_1v60 the C rise spreads from 486 to 806 ps, against the 893 ps bound of row `restore_maj3_rise_mismatch`. Behind buf_1, B to X rising at ss_n40C_1v60 exceeds 893 ps, maj3_1's slowest arc in the kit's Liberty, and stands in `signoff/pending` (review row M3). In the Liberty files at 50 ps and 5 fF the slowest arcs are 384, 607 and 835 ps at the three corners, against maj3_1's 364, 790 and 893 ps.
+Over 30 mismatch samples at ss_n40C_1v60 the C rise spreads from 531 to 756 ps (sigma 58 ps), against the 893 ps bound of row `restore_maj3_node_rise_mismatch`. Behind buf_1, B to X rising at ss_n40C_1v60 exceeds 893 ps, maj3_1's slowest arc in the kit's Liberty, and stands in `signoff/pending` (review row M3). In the Liberty files at 50 ps and 5 fF the slowest arcs are 416, 646 and 868 ps at the three corners (B to X), against maj3_1's 364, 790 and 893 ps.
 
 ### Beside the paired hd cells at 20 fF
 
@@ -60,9 +62,9 @@ The pair benches load X with 5 fF and with 20 fF, and switch every pin under eve
 | ma_spl_mux2_1 | tt_025C_1v80 | 334 | S to X rising, A0 high, A1 low | 426 | 0.78 |
 | ma_spl_mux2_1 | ss_100C_1v60 | 576 | S to X rising, A0 high, A1 low | 729 | 0.79 |
 | ma_spl_mux2_1 | ss_n40C_1v60 | 908 | S to X rising, A0 high, A1 low | 793 | 1.15 |
-| ma_spl_maj3_1 | tt_025C_1v80 | 446 | B to X falling, A high, C low | 476 | 0.94 |
-| ma_spl_maj3_1 | ss_100C_1v60 | 711 | B to X falling, A high, C low | 809 | 0.88 |
-| ma_spl_maj3_1 | ss_n40C_1v60 | 1111 | B to X rising, A high, C low | 896 | 1.24 |
+| ma_spl_maj3_1 | tt_025C_1v80 | 481 | B to X falling, A high, C low | 476 | 1.01 |
+| ma_spl_maj3_1 | ss_100C_1v60 | 753 | B to X falling, A high, C low | 809 | 0.93 |
+| ma_spl_maj3_1 | ss_n40C_1v60 | 1146 | B to X rising, A high, C low | 896 | 1.28 |
 
 `benches/pair/write.tcl` writes both decks from the cell descriptions, and `tests/test_pair_decks.tcl` fails when a committed deck differs from its output. After you change a cell's pins or function, run `tclsh benches/pair/write.tcl` and commit the decks.
 
@@ -74,10 +76,10 @@ The specification locks no skewed corner, but an SPL rise is slower at fs than a
 |---|---|---|---|---|---|
 | ma_spl_mux2_1 | ss_100C_1v60 | 0.986 | A1 to X rising, A0 high, S high, 0.5 fF | 0.849 | 0.74 / 0.85 |
 | ma_spl_mux2_1 | ss_n40C_1v60 | 1.186 | A1 to X rising, A0 low, S high, 6 fF | 0.935 | 0.65 / 0.98 |
-| ma_spl_maj3_1 | ss_100C_1v60 | 0.988 | C to X rising, A low, B high, 6 fF | 0.844 | 0.70 / 0.84 |
-| ma_spl_maj3_1 | ss_n40C_1v60 | 1.211 | C to X rising, A high, B low, 6 fF | 0.933 | 0.65 / 0.99 |
+| ma_spl_maj3_1 | ss_100C_1v60 | 0.970 | C to X rising, A low, B high, 6 fF | 0.856 | 0.70 / 0.84 |
+| ma_spl_maj3_1 | ss_n40C_1v60 | 1.138 | C to X rising, A high, B low, 6 fF | 0.955 | 0.65 / 0.99 |
 
-Both fs rows miss at ss_n40C_1v60 and stand in `signoff/pending`. Until they hold, each cell's `cell.tcl` records its ratios rounded up, the Liberty file of that corner gives the larger as a late derate in a comment on the cell (1.19 for ma_spl_mux2_1 and 1.22 for ma_spl_maj3_1), and so does the datasheet. When you time a block at ss_n40C_1v60, apply it with `set_timing_derate -late -cell_delay` to every instance of the cell, as `block/timing.tcl` does. `make crosscheck` fails when a recorded ratio differs from the bench's figure (`tools/derate_check.tcl`).
+Both fs rows miss at ss_n40C_1v60 and stand in `signoff/pending`. Until they hold, each cell's `cell.tcl` records its ratios rounded up, the Liberty file of that corner gives the larger as a late derate in a comment on the cell (1.19 for ma_spl_mux2_1 and 1.14 for ma_spl_maj3_1), and so does the datasheet. When you time a block at ss_n40C_1v60, apply it with `set_timing_derate -late -cell_delay` to every instance of the cell, as `block/timing.tcl` does. `make crosscheck` fails when a recorded ratio differs from the bench's figure (`tools/derate_check.tcl`).
 
 ## Setting up and building
 
@@ -102,17 +104,17 @@ The extraction in `make` holds each layout to the netlist just written into `bui
 
 `block/timing.tcl` then writes `build/block/timing.rpt`, which holds the worst slack at each corner and the slowest path through each input pin of the row cells. `make crosscheck` recomputes every row-cell stage of those paths from the Liberty tables (`tools/stage_check.tcl`, within 1 ps), so a table read in the wrong sense or edge shows there.
 
-The signoff `routed` check holds the block to the cells as now drawn, and to Magic and KLayout DRC and to LVS of its GDS. These figures come from `make block` on eight cores, which took 2 min 31 s:
+The signoff `routed` check holds the block to the cells as now drawn, and to Magic and KLayout DRC and to LVS of its GDS. These figures come from `make block` on eight cores, which took 2 min 35 s:
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | slowest path through a row cell, slack (ns) |
 |---|---|---|---|
-| tt_025C_1v80 | 2.054 | 0.469 | 2.054 |
-| ss_100C_1v60 | 0.642 | 1.004 | 0.642 |
-| ss_n40C_1v60 | 0.183 | 1.035 | 0.183 |
+| tt_025C_1v80 | 1.957 | 0.466 | 1.957 |
+| ss_100C_1v60 | 0.451 | 1.001 | 0.451 |
+| ss_n40C_1v60 | 0.146 | 1.018 | 0.146 |
 
-With the cross-corner derate on every ma_ cell (`derated` lines of `build/block/timing.rpt`), the worst setup slack at ss_n40C_1v60 is -0.449 ns, so the block misses its 4 ns clock at fs -40 C by that estimate. One derate for every arc of a cell is pessimistic, because the carry path also runs B to X, which fs slows less than C to X. At ss_100C_1v60 no derate is needed, and the slack stays 0.642 ns.
+With the cross-corner derate on every ma_ cell (`derated` lines of `build/block/timing.rpt`), the worst setup slack at ss_n40C_1v60 is -0.266 ns, so the block misses its 4 ns clock at fs -40 C by that estimate. One derate for every arc of a cell is pessimistic, because the carry path also runs B to X, which fs slows less than C to X. At ss_100C_1v60 no derate is needed, and the slack stays 0.451 ns.
 
-At every corner the worst setup path is the lower nibble's carry chain, from b_reg_0 to co_reg_3. The block has 122 placed cells (35 flip-flops, 16 row cells, 35 port buffers, 6 clock tree cells and 30 taps) and 193 fill cells, and the cells cover 1530 um2 of a 2545 um2 core (60 %). The select flip-flop drives all eight S pins, so S to X is the slowest mux arc at every corner. A carry drives the next C with an edge below that pin's first index at tt, and OpenSTA extrapolates there (K1 in `doc/design_review.rst`).
+The worst setup path at tt_025C_1v80 is the upper nibble's carry chain, from b_reg_4 to co_reg_7. The flow places 192 fill cells, and the cells cover 1543 um2 of a 2522 um2 core (61 %). The select flip-flop drives all eight S pins, so S to X is the slowest mux arc at every corner. A carry drives the next C with an edge below that pin's first index at tt, and OpenSTA extrapolates there (K1 in `doc/design_review.rst`).
 
 ## Sign-off
 
@@ -131,5 +133,6 @@ Sign-off is `signoff run signoff/marrow.toml`. Its last line gives the verdict, 
 | `block/` | the routed block's netlist, constraints, flow configuration and timing report script |
 | `tools/` | the device check of every CDL netlist, the second simulations that check the restore benches' trip point, low level and edges, the datasheet's output levels and one cross-corner ratio, the recorded cross-corner ratios against the bench, and the block's row-cell stages against the Liberty tables |
 | `benches/` | ngspice decks and scripts that sign-off runs at every corner: `restore/` (trip point, fight level, rise and fall behind nand2_1), `pair/` (each cell beside its paired hd cell, every side state of every pin behind buf_1 at 5 and 20 fF), `diffusion/` (arcs behind buf_1 against the Liberty tables), `cross/` (every arc at fs and sf against the ss corners) and the select arc behind a held input |
+| `sizing/` | the sizing sweep: the netlist of a point, its site estimate, the points tried, their results, the one-stage decks, and the table generator |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the characterisation rules and the datasheets |
+| `doc/` | the design review table, the characterisation rules, the recorded sizing and the datasheets |

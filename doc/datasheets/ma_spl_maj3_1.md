@@ -38,7 +38,7 @@ The leaves 1 and 0 are VPWR and VGND, so a rail drives the network wherever the 
 |---|---|---|---|---|---|
 | A | input | gate input | 4.29 / 4.29 | 4.18 / 4.18 | 4.06 / 4.06 |
 | B | input | gate input | 5.13 / 5.10 | 5.05 / 5.01 | 4.96 / 4.93 |
-| C | input | diffusion input, characterised behind sky130_fd_sc_hd__buf_1 | 8.30 / 13.77 | 7.88 / 14.04 | 7.39 / 12.97 |
+| C | input | diffusion input, characterised behind sky130_fd_sc_hd__buf_1 | 8.00 / 13.31 | 7.63 / 13.57 | 7.16 / 12.48 |
 | X | output | restoring inverter | | | |
 
 The capacitance of a diffusion input is that of its selected state, which is the larger.
@@ -47,10 +47,10 @@ The capacitance of a diffusion input is that of its selected state, which is the
 
 | cell | sites | area (um2) |
 |---|---|---|
-| ma_spl_maj3_1 | 26 | 32.53 |
+| ma_spl_maj3_1 | 25 | 31.28 |
 | sky130_fd_sc_hd__maj3_1 | 8 | 10.01 |
 
-ma_spl_maj3_1 takes 3.25 times the area of sky130_fd_sc_hd__maj3_1.
+ma_spl_maj3_1 takes 3.12 times the area of sky130_fd_sc_hd__maj3_1.
 
 ## Output levels
 
@@ -67,15 +67,15 @@ At an input transition of 150 ps and a load of 6.00 fF, beside sky130_fd_sc_hd__
 
 | corner | arc | rise (ps) | sky130_fd_sc_hd__maj3_1 rise (ps) | fall (ps) | sky130_fd_sc_hd__maj3_1 fall (ps) | energy (fJ) | sky130_fd_sc_hd__maj3_1 energy (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt 25 C 1.80 V | A to X | 222 | 200 | 385 | 403 | 81.77 | 26.89 |
-| tt 25 C 1.80 V | B to X | 256 | 199 | 432 | 383 | 93.60 | 23.34 |
-| tt 25 C 1.80 V | C to X | 98 | 211 | 356 | 403 | 49.19 | 27.04 |
-| ss 100 C 1.60 V | A to X | 502 | 359 | 584 | 826 | 64.87 | 20.91 |
-| ss 100 C 1.60 V | B to X | 530 | 347 | 659 | 811 | 74.56 | 19.08 |
-| ss 100 C 1.60 V | C to X | 292 | 370 | 539 | 834 | 41.03 | 22.32 |
-| ss -40 C 1.60 V | A to X | 880 | 356 | 625 | 935 | 60.48 | 19.31 |
-| ss -40 C 1.60 V | B to X | 905 | 355 | 700 | 932 | 69.19 | 18.03 |
-| ss -40 C 1.60 V | C to X | 606 | 364 | 544 | 942 | 36.60 | 20.86 |
+| tt 25 C 1.80 V | A to X | 225 | 200 | 417 | 403 | 78.03 | 26.89 |
+| tt 25 C 1.80 V | B to X | 258 | 199 | 464 | 383 | 89.72 | 23.34 |
+| tt 25 C 1.80 V | C to X | 102 | 211 | 394 | 403 | 46.47 | 27.04 |
+| ss 100 C 1.60 V | A to X | 513 | 359 | 623 | 826 | 61.52 | 20.91 |
+| ss 100 C 1.60 V | B to X | 541 | 347 | 698 | 811 | 71.15 | 19.08 |
+| ss 100 C 1.60 V | C to X | 305 | 370 | 581 | 834 | 38.56 | 22.32 |
+| ss -40 C 1.60 V | A to X | 913 | 356 | 679 | 935 | 58.08 | 19.31 |
+| ss -40 C 1.60 V | B to X | 938 | 355 | 753 | 932 | 66.72 | 18.03 |
+| ss -40 C 1.60 V | C to X | 639 | 364 | 601 | 942 | 34.89 | 20.86 |
 
 ## Cross corners
 
@@ -83,8 +83,8 @@ The largest ratio of any arc's delay at fs or sf to the same arc at the locked s
 
 | corner | fs | sf | late derate |
 |---|---|---|---|
-| ss 100 C 1.60 V | 0.99 | 0.85 | 1.00 |
-| ss -40 C 1.60 V | 1.22 | 0.94 | 1.22 |
+| ss 100 C 1.60 V | 0.97 | 0.86 | 1.00 |
+| ss -40 C 1.60 V | 1.14 | 0.96 | 1.14 |
 
 ## Source of the figures
 
