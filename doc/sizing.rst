@@ -71,7 +71,7 @@ ma_spl_maj3_1
 Output stage
 ------------
 
-Every one-stage point misses ``cross_mux2_sf`` or ``cross_maj3_sf`` at ss -40 C by 8 to 9 %, whatever its pass and output widths. The arc that sets it is X falling into 50 fF after the pass node rises. The node sits a threshold below VPWR until X has fallen far enough to turn the restore pMOS on, so the output pMOS is not quite off, and at sf it is fast enough to hold X back. In a two-stage cell the small restoring inverter drives the restore pMOS, whatever the load, and the largest sf ratio at ss -40 C is 0.93 to 0.94. A longer output pMOS (point m6) leaves X rising into 50 fF short of its rail at the end of the window. The one-stage cells are faster on the slowest arc at ss -40 C (487 to 567 ps against 687 ps for the mux), but a stage that misses a row is not drawn, so both cells keep two stages.
+Every one-stage point that finished the cross bench misses ``cross_mux2_sf`` or ``cross_maj3_sf`` at ss -40 C by 8 to 9 %, whatever its pass and output widths. The arc that sets it is X falling into 50 fF after the pass node rises. The node sits a threshold below VPWR until X has fallen far enough to turn the restore pMOS on, so the output pMOS is not quite off, and at sf it is fast enough to hold X back. In a two-stage cell the small restoring inverter drives the restore pMOS, whatever the load, and the largest sf ratio at ss -40 C is 0.93 to 0.94. A longer output pMOS (point m6) leaves X rising into 50 fF short of its rail at the end of the window. The one-stage muxes of 12 sites or more are faster on the slowest arc at ss -40 C (487 to 567 ps against 687 ps), but a stage that misses a row is not drawn, so both cells keep two stages.
 
 Chosen points
 -------------
