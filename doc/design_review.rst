@@ -238,7 +238,7 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - The sweep writes each device as its drawn fingers, and a finger wider than 0.5 um only as one device with its gate along the strip, which the site estimate counts as such and refuses in a strip. Every point runs the cross-corner rows at both ss corners. Pass devices of one 0.5 um finger put fs at ss 100 C over 1 in every two-stage point that tried them (t2, t3, t5 and u3), and a lower trip point takes the fs ratio at ss -40 C from 1.21 to 1.14 for ma_spl_maj3_1.
      - ``sizing/sites.tcl`` with its case of a 0.55 um finger in ``tests/test_sizing.tcl``, the cross columns of ``doc/sizing.rst``, and rows ``cross_mux2_fs`` and ``cross_maj3_fs``.
    * - S1
-     - The widths of both cells were set by hand against the rows, one at a time, and no record showed that a smaller cell would fail. A synthesis flow maps by Liberty area, so a cell larger than its kit twin is never picked: ma_spl_mux2_1 is 1.56 times mux2_1 and ma_spl_maj3_1 3.25 times maj3_1.
+     - The widths of both cells were raised one row at a time, as each row failed, and no record showed that a smaller cell would fail. A synthesis flow maps by Liberty area and does not pick a cell larger than its kit twin: ma_spl_mux2_1 was 1.56 times mux2_1 and ma_spl_maj3_1 3.25 times maj3_1.
      - high
      - ``sizing/`` sweeps points of both output stages on a netlist calibrated to the extracted cells (within 5 % on every figure compared) and records every row at every corner. ma_spl_maj3_1 takes 25 sites instead of 26: its restoring pull-down is 2.0 um against a 0.2 um long restoring pMOS (point u11), which lowers the trip point. Every two-stage point of 24 sites or fewer missed the cold rise over at least one seed set. ma_spl_mux2_1 keeps its 14 sites: every two-stage point of 12 or 13 sites missed the cold rise over one seed set or more and the 20 fF row, and a longer restoring pMOS at 14 sites (t8) slowed its slowest arc at tt by 43 %. Every one-stage point missed a cross-corner row (S2). Neither cell reaches the plan's 13 and 21 sites, which a sweep made without the two seed sets, the cross-corner rows and the 20 fF rows reported, and both stay above their twins' area.
      - ``doc/sizing.rst`` with ``sizing/results``, ``tests/test_sizing.tcl`` (the tables equal their generator's output), and stretch rows ``area_mux2`` (17.52 against 11.26 um2) and ``area_maj3`` (31.28 against 12.01 um2).

@@ -108,9 +108,6 @@ proc sizing::netlist {cell stage point} {
             lappend lines [inverter Ms SB S $w $w]
             lappend lines [device Mpass0 N SB A0 VNB $lvt [dict get $p pass_w] 0.15 [dict get $p pass_nf]]
             lappend lines [device Mpass1 N S A1 VNB $lvt [dict get $p pass_w] 0.15 [dict get $p pass_nf]]
-            lappend lines [device Mrestore N NB VPWR VPB $pfet [dict get $p restore_w] [dict get $p restore_l]]
-            lappend lines [inverter Mi NB N [dict get $p trip_pw] [dict get $p trip_nw] 1 $lvt [dict get $p trip_nf] [dict get $p trip_pl]]
-            lappend lines [inverter Mo X NB [dict get $p out_pw] [dict get $p out_nw] [dict get $p out_pf]]
         }
         ma_spl_mux2_1,one {
             lappend lines ".subckt $cell A0 A1 S VGND VNB VPB VPWR X"
@@ -119,8 +116,6 @@ proc sizing::netlist {cell stage point} {
             lappend lines [inverter Ml1 A1B A1 [dict get $p leaf_pw] [dict get $p leaf_nw]]
             lappend lines [device Mpass0 N SB A0B VNB $lvt [dict get $p pass_w] 0.15 [dict get $p pass_nf]]
             lappend lines [device Mpass1 N S A1B VNB $lvt [dict get $p pass_w] 0.15 [dict get $p pass_nf]]
-            lappend lines [device Mrestore N X VPWR VPB $pfet [dict get $p restore_w] [dict get $p restore_l]]
-            lappend lines [inverter Mo X N [dict get $p out_pw] [dict get $p out_nw] [dict get $p out_pf] $lvt [dict get $p out_nf] [dict get $p out_pl]]
         }
         ma_spl_maj3_1,two {
             lappend lines ".subckt $cell A B C VGND VNB VPB VPWR X"
@@ -132,9 +127,6 @@ proc sizing::netlist {cell stage point} {
             lappend lines [device Mpass_c1 N1 BB C VNB $lvt [dict get $p c_w] 0.15 [dict get $p c_nf]]
             lappend lines [device Mpass_a1 N A N1 VNB $lvt [dict get $p a_w] 0.15 [dict get $p a_nf]]
             lappend lines [device Mpass_a0 N AB N0 VNB $lvt [dict get $p a_w] 0.15 [dict get $p a_nf]]
-            lappend lines [device Mrestore N NB VPWR VPB $pfet [dict get $p restore_w] [dict get $p restore_l]]
-            lappend lines [inverter Mi NB N [dict get $p trip_pw] [dict get $p trip_nw] 1 $lvt [dict get $p trip_nf] [dict get $p trip_pl]]
-            lappend lines [inverter Mo X NB [dict get $p out_pw] [dict get $p out_nw] [dict get $p out_pf]]
         }
         ma_spl_maj3_1,one {
             lappend lines ".subckt $cell A B C VGND VNB VPB VPWR X"
@@ -147,12 +139,21 @@ proc sizing::netlist {cell stage point} {
             lappend lines [device Mpass_c1 N1 BB CB VNB $lvt [dict get $p c_w] 0.15 [dict get $p c_nf]]
             lappend lines [device Mpass_a1 N A N1 VNB $lvt [dict get $p a_w] 0.15 [dict get $p a_nf]]
             lappend lines [device Mpass_a0 N AB N0 VNB $lvt [dict get $p a_w] 0.15 [dict get $p a_nf]]
-            lappend lines [device Mrestore N X VPWR VPB $pfet [dict get $p restore_w] [dict get $p restore_l]]
-            lappend lines [inverter Mo X N [dict get $p out_pw] [dict get $p out_nw] [dict get $p out_pf] $lvt [dict get $p out_nf] [dict get $p out_pl]]
         }
         default {
             error "sizing: no $stage-stage topology for $cell"
         }
+    }
+
+    # restore pMOS and output stage: a restoring inverter gates the restore
+    # pMOS in a two-stage cell, and X gates it in a one-stage cell
+    if {$stage eq "two"} {
+        lappend lines [device Mrestore N NB VPWR VPB $pfet [dict get $p restore_w] [dict get $p restore_l]]
+        lappend lines [inverter Mi NB N [dict get $p trip_pw] [dict get $p trip_nw] 1 $lvt [dict get $p trip_nf] [dict get $p trip_pl]]
+        lappend lines [inverter Mo X NB [dict get $p out_pw] [dict get $p out_nw] [dict get $p out_pf]]
+    } else {
+        lappend lines [device Mrestore N X VPWR VPB $pfet [dict get $p restore_w] [dict get $p restore_l]]
+        lappend lines [inverter Mo X N [dict get $p out_pw] [dict get $p out_nw] [dict get $p out_pf] $lvt [dict get $p out_nf] [dict get $p out_pl]]
     }
 
     # wiring

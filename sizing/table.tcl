@@ -40,7 +40,7 @@ proc table::read_results {path} {
 # the rows a point misses that reject it
 proc table::misses {cell lines} {
     variable open_before
-    set informative [concat [sweep::stretch_rows] [list cross_[dict get $sweep::short $cell]_twin]]
+    set informative [sweep::informative $cell]
     set found {}
     foreach line $lines {
         lassign $line row where value unit bound holds

@@ -21,8 +21,8 @@ raises "garbled line fails" {corners::read [file join $cases corners_garbled_lin
 raises "missing file fails" {corners::read [file join $cases corners_absent.toml]} "*cannot read*"
 
 # cell logic
-set mux [cell_logic::load $cases tc_mux2_1]
-set carry [cell_logic::load $cases tc_carry_1]
+set mux [cell_logic::load $root ma_spl_mux2_1]
+set carry [cell_logic::load $root ma_spl_maj3_1]
 returns "A0 side states" {cell_logic::side_states $mux A0 X} {{{A1 0 S 0} positive} {{A1 1 S 0} positive}}
 returns "S side states" {cell_logic::side_states $mux S X} {{{A0 0 A1 1} positive} {{A0 1 A1 0} negative}}
 returns "S is non-unate" {cell_logic::sense [cell_logic::side_states $mux S X]} non_unate
@@ -203,9 +203,9 @@ raises "unsettled output fails the reduction" {results::reduce $mux $corner $run
 set figures [results::reduce $mux $corner $runs $values]
 set text "[liberty::header tt_025C_1v80 1.8 25][liberty::fragment $mux $figures]\}\n"
 report "fragment parses" [expr {![catch {liberty::parse $text} group]}] $group
-set cell [lindex [liberty::groups $group cell tc_mux2_1] 0]
+set cell [lindex [liberty::groups $group cell ma_spl_mux2_1] 0]
 returns "area from the sites" {liberty::attribute $cell area} 17.5168
-returns "own footprint" {liberty::attribute $cell cell_footprint} tc_mux2
+returns "own footprint" {liberty::attribute $cell cell_footprint} ma_spl_mux2
 set small [liberty::read_cell [file join $cases liberty_small.lib] tc_buf_1]
 set table [lindex [liberty::groups [lindex [liberty::groups [lindex [liberty::groups $small pin X] 0] timing] 0] cell_rise] 0]
 returns "lookup at a grid point" {liberty::lookup $table 0.3 0.005} 0.5
