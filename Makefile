@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 
-CELLS := ma_spl_mux2_1 ma_spl_maj3_1
+CELLS := ma_spl_mux2_1 ma_spl_maj3_1 ma_spl_xor3_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ss_n40C_1v60
 DRIVER := sky130_fd_sc_hd__buf_1
 JOBS ?= $(shell nproc)
@@ -131,6 +131,7 @@ crosscheck: $(BUILT_CDL) $(EXTRACTED) $(BUILT_DATASHEETS) $(BLOCK_RESULTS)/6_fin
 	tclsh tools/cross_check.tcl ma_spl_maj3_1 build/extracted $(VALUES) cross_maj3_carry_fs ss_n40C_1v60 fs C rise "A 1 B 0" 6
 	tclsh tools/derate_check.tcl ma_spl_mux2_1 $(VALUES) cross_mux2_fs cross_mux2_sf
 	tclsh tools/derate_check.tcl ma_spl_maj3_1 $(VALUES) cross_maj3_fs cross_maj3_sf
+	tclsh tools/derate_check.tcl ma_spl_xor3_1 $(VALUES) cross_xor3_fs cross_xor3_sf
 	grep '^derated ' build/block/timing.rpt
 
 # run one stage and print its time

@@ -24,3 +24,9 @@ export SS_N40C_1V60_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib $(M
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 export OR_SEED = 1
+
+# Timing repair at global route runs without footprint matching in this flow
+# (MATCH_CELL_FOOTPRINT does not reach the grt stage), and it swapped two
+# ma_spl_maj3_1 for sky130_fd_sc_hd__maj3_2. Keep the kit twins of the row
+# cells out of the block, so that every row cell stays as instantiated.
+export DONT_USE_CELLS = sky130_fd_sc_hd__mux2_* sky130_fd_sc_hd__maj3_* sky130_fd_sc_hd__xor3_*

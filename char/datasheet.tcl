@@ -119,6 +119,7 @@ set network [dict get $cell network]
 if {[llength $network]} {
     set order {}
     set pins {}
+    set complements {}
     set rails {}
     foreach row $network {
         lassign $row node variable one zero
@@ -128,6 +129,8 @@ if {[llength $network]} {
         foreach child [list $one $zero] {
             if {$child in $inputs && $child ni $pins} {
                 lappend pins $child
+            } elseif {[string index $child 0] eq "!" && [string range $child 1 end] in $inputs && $child ni $complements} {
+                lappend complements $child
             } elseif {$child in {VPWR VGND} && $child ni $rails} {
                 lappend rails $child
             }
@@ -138,9 +141,12 @@ if {[llength $network]} {
             lappend order $pin
         }
     }
-    set count [expr {[llength $network] + [llength $pins]}]
+    set count [expr {[llength $network] + [llength $pins] + [llength $complements]}]
     lappend lines "## Pass network" ""
     lappend lines "The pass network is the binary decision diagram of $output with the variable order [join $order {, }]. It has $count nodes. Each row below is a node that passes its `when 1` child while its variable is high and its `when 0` child while it is low, each through one nfet_01v8_lvt. [expr {[llength $pins] == 1 ? "The node of $pins, whose children are the leaves, is the pin itself." : "The nodes of [join $pins { and }], whose children are the leaves, are the pins themselves."}]"
+    foreach child $complements {
+        lappend lines "" "The node $child, the complement of [string range $child 1 end]'s node, is the output of a local inverter on [string range $child 1 end]."
+    }
     if {[llength $rails]} {
         lappend lines "" "The leaves 1 and 0 are VPWR and VGND, so a rail drives the network wherever the diagram reaches a leaf directly."
     }
@@ -201,7 +207,7 @@ lappend lines "" "Levels are the operating points of every input vector: the hig
 
 # delay and energy beside the paired cell
 lappend lines "## Delay and energy" ""
-lappend lines "At an input transition of [ps $point_slew] ps and a load of [ff $point_load] fF, beside $paired in the kit's Liberty at the same point. Diffusion inputs are driven by $char::driver, and their transition is the pin's own. Energy is the internal energy of a rise and a fall of $output together." ""
+lappend lines "At an input transition of [ps $point_slew] ps and a load of [ff $point_load] fF, beside $paired in the kit's Liberty at the same point. Diffusion inputs are driven by $char::driver, and their transition is the pin's own, or the first value of the pin's index where that lies above the point. Energy is the internal energy of a rise and a fall of $output together." ""
 lappend lines "| corner | arc | rise (ps) | $paired rise (ps) | fall (ps) | $paired fall (ps) | energy (fJ) | $paired energy (fJ) |" "|---|---|---|---|---|---|---|---|"
 foreach corner [dict keys $corners] {
     foreach pin $inputs {

@@ -74,13 +74,9 @@ proc plan::runs {cell {capacitance_only {}}} {
         }
     }
 
-    # net capacitance of diffusion pins, deselected
+    # net capacitance of diffusion pins, with the pin off the pass node
     foreach pin [dict get $cell diffusion] {
-        set quiet [cell_logic::quiet_states $cell $pin $output]
-        if {![llength $quiet]} {
-            error "plan: diffusion pin $pin of [dict get $cell name] is never deselected"
-        }
-        set side [lindex $quiet 0]
+        set side [cell_logic::search_state $cell $pin $output]
         foreach edge {rise fall} {
             set vector [concat $side [list $pin [expr {$edge eq "rise" ? 0 : 1}]]]
             set common [dict create kind search pin $pin edge $edge vector $vector drive [plan::drives $cell search] \

@@ -36,7 +36,10 @@ proc specify_delay {group output pin table_name slew load} {
     if {$table eq ""} {
         error "verilog: no $table_name from $pin to $output"
     }
-    return [format %.3f [liberty::lookup $table $slew $load]]
+    # A diffusion pin that buf_1 cannot drive as fast as the point is read at
+    # its first index, as the datasheet reads it.
+    set low [lindex [liberty::index $table 1] 0]
+    return [format %.3f [liberty::lookup $table [expr {max($slew, $low)}] $load]]
 }
 
 set inputs [dict get $cell inputs]

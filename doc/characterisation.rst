@@ -39,7 +39,7 @@ Every cell carries a footprint of its own (``ma_spl_mux2`` for ``ma_spl_mux2_1``
 Diffusion inputs
 ----------------
 
-A diffusion input is any input pin that connects to a source or drain, including the drain of a restore pMOS. In ma_spl_mux2_1 these are A0 and A1, and in ma_sphl_ebuf_1 it is A (R4). Every arc that involves such a pin is characterised with sky130_fd_sc_hd__buf_1 driving it, and the Liberty comment of the pin says so. Index 1 is the pin's own 20 % to 80 % transition, reached with a net capacitance added at the pin, and the delay is taken from the pin's 50 % point (L2). The capacitance is found once per corner, pin, edge and index value with the pin deselected, by two fitting runs at 0 and 100 fF and two Newton steps. buf_1 alone must give the deselected pin an edge faster than the first index at every corner, because the search cannot add a negative capacitance. A cell whose diffusion pin is slower than that sets its own index in its description. ma_spl_maj3_1 does so for C (0.13, 0.25, 0.45, 0.85 and 1.5 ns), because C carries the diffusion of both C pass devices and a met1 run, and buf_1 alone gives it 113 ps at ss_n40C_1v60 (M1).
+A diffusion input is any input pin that connects to a source or drain, including the drain of a restore pMOS. In ma_spl_mux2_1 these are A0 and A1, and in ma_sphl_ebuf_1 it is A (R4). Every arc that involves such a pin is characterised with sky130_fd_sc_hd__buf_1 driving it, and the Liberty comment of the pin says so. Index 1 is the pin's own 20 % to 80 % transition, reached with a net capacitance added at the pin, and the delay is taken from the pin's 50 % point (L2). The capacitance is found once per corner, pin, edge and index value with the pin deselected, by two fitting runs at 0 and 100 fF and two Newton steps. X of ma_spl_xor3_1 follows C in every state, so its description names the state for the search (``diffusion_search``): A high and B low, where C passes to N0 but the root device of A holds N on the leaf of CB. The characteriser refuses a named state that passes the pin to the pass node. buf_1 alone must give the deselected pin an edge faster than the first index at every corner, because the search cannot add a negative capacitance. A cell whose diffusion pin is slower than that sets its own index in its description. ma_spl_maj3_1 does so for C (0.13, 0.25, 0.45, 0.85 and 1.5 ns), because C carries the diffusion of both C pass devices and a met1 run, and buf_1 alone gives it 113 ps at ss_n40C_1v60 (M1). ma_spl_xor3_1 starts C's index at 0.25 ns (0.25, 0.4, 0.6, 0.95 and 1.5 ns), because C also drives the gates of the C inverter, and buf_1 alone gives it 201 ps at ss_n40C_1v60.
 
 Every diffusion input that stays static during an arc is held through buf_1 as well, because the pass node charges and discharges through its driver (R1). The tables therefore cover drivers at least as strong as buf_1. The arcs check drives the switching pin from an ideal ramp and holds static pins with ideal sources, so these arcs stand on pending rows that start with 'tool:', and ``benches/diffusion`` re-simulates them behind buf_1 at a grid point and halfway to the next point, within 5 % or 2 ps (row ``diffusion_mux2_arcs``).
 
@@ -52,9 +52,9 @@ Cross corners
 
 The locked corners hold no process skew, and a pass-transistor rise is slower at fs than at ss because a narrow nfet_01v8_lvt near threshold carries less current there while the stronger pMOS raises the trip point. ``benches/cross/run.tcl`` therefore runs at both ss corners as a command bench of the sign-off run. For each cell it writes three decks from ``$SIGNOFF_NETLIST``. The first includes sign-off's header as it is, and the other two a copy of it with the fs or sf model files in place of the ss ones, at the same temperature and supply. The bench stops unless each of the three process files appears exactly once in the header, because sign-off replaces a deck's own model lines with the corner's, and a deck left that way reads 1.
 
-Each deck holds every arc and side state of the characteriser's list at 0.5, 6 and 50 fF, both edges, for the cell and its paired kit cell side by side. Gate inputs switch with an ideal 150 ps ramp, and diffusion inputs, switching or static, are driven through sky130_fd_sc_hd__buf_1 as in the tables. The bench prints the ratio of every arc at the skew to the same arc at the locked corner, the largest ratio of each skew, and on its log the arc that sets it. It also prints the kit cell's slowest arc at each skew over its slowest arc at ss, the larger of the two, and rows ``cross_mux2_twin`` and ``cross_maj3_twin`` hold that to at most 0.99. The kit cells run at most 0.986 times there, and a deck left on the ss models reads exactly 1, so it cannot pass (fault ``cross_deck_on_locked_models``).
+Each deck holds every arc and side state of the characteriser's list at 0.5, 6 and 50 fF, both edges, for the cell and its paired kit cell side by side. Gate inputs switch with an ideal 150 ps ramp, and diffusion inputs, switching or static, are driven through sky130_fd_sc_hd__buf_1 as in the tables. The bench prints the ratio of every arc at the skew to the same arc at the locked corner, the largest ratio of each skew, and on its log the arc that sets it. It also prints the kit cell's slowest arc at each skew over its slowest arc at ss, the larger of the two, and rows ``cross_mux2_twin``, ``cross_maj3_twin`` and ``cross_xor3_twin`` hold that to at most 0.99. The kit cells run at most 0.986 times there, and a deck left on the ss models reads exactly 1, so it cannot pass (fault ``cross_deck_on_locked_models``).
 
-A cell takes 3 transients at each ss corner, 12 in all for the two cells, each of 10.5 ns with a 20 ps step. One deck holds 36 cells and their drivers and runs in 20 to 40 s on one core.
+A cell takes 3 transients at each ss corner, 18 in all for the three cells, each of 10.5 ns with a 20 ps step. One deck holds 36 cells and their drivers and runs in 20 to 40 s on one core. A deck of ma_spl_xor3_1 holds 72, because each of its pins has four side states.
 
 The largest ratios are recorded, rounded up to the next hundredth, as ``cross_ratio`` in the cell's ``cell.tcl``, and ``tools/derate_check.tcl`` in ``make crosscheck`` fails when a record differs from the sign-off run's figure. Where a ratio exceeds 1, the Liberty file of that corner carries it in a comment on the cell as a late derate, the datasheet gives it, and ``block/timing.tcl`` applies it to every instance of the cell with ``set_timing_derate -late -cell_delay`` and reports the slack again. ``tools/cross_check.tcl`` simulates the carry arc of ma_spl_maj3_1 (C to X rising with A high and B low, 6 fF, fs at -40 C) again in a deck of its own, with the model section copied from the kit's ``sky130.lib.spice``, and requires the same ratio within 1 %.
 

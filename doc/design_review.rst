@@ -215,8 +215,8 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - X1
      - One ratio for the slowest arc hides the arcs that a cross corner hurts most. At fs -40 C the slowest arc of ma_spl_maj3_1 is 1.08 times its ss -40 C value, but its carry arc (C to X) is 1.21 times and the A1 arc of ma_spl_mux2_1 1.20 times, and a stand-in of the block's carry path loses about 265 ps there against 183 ps of slack.
      - high
-     - ``benches/cross`` takes every arc and side state at 0.5, 6 and 50 fF at fs and sf against the locked ss corner of the same temperature, and reports the largest ratio. In ``make test`` that is 1.1862 for ma_spl_mux2_1 (A1 to X rising, A0 low, S high, 6 fF) and 1.1378 for ma_spl_maj3_1 (C to X rising, A high, B low, 6 fF) at fs -40 C, and at most 0.99 elsewhere. Until a row holds, the ratio stands in the datasheet and the Liberty comment as a late derate, and ``block/timing.tcl`` applies it to every ma_ cell: the block's worst setup slack at ss_n40C_1v60 goes from 0.146 to -0.266 ns. One derate for every arc of a cell is pessimistic for the arcs that a skew hurts less, such as B to X on the carry path.
-     - Rows ``cross_mux2_fs``, ``cross_mux2_sf``, ``cross_maj3_fs`` and ``cross_maj3_sf`` (the two fs rows on ``signoff/pending``), ``tools/derate_check.tcl`` (recorded ratios against the bench) and ``tools/cross_check.tcl`` (the carry arc again in a deck of its own, within 1 %) in ``make crosscheck``, and ``tests/test_cross.tcl``.
+     - ``benches/cross`` takes every arc and side state at 0.5, 6 and 50 fF at fs and sf against the locked ss corner of the same temperature, and reports the largest ratio. In ``make test`` that is 1.1862 for ma_spl_mux2_1 (A1 to X rising, A0 low, S high, 6 fF) and 1.1378 for ma_spl_maj3_1 (C to X rising, A high, B low, 6 fF) at fs -40 C, and at most 0.99 elsewhere. ma_spl_xor3_1 reads 1.0410 at fs 100 C (C to X rising, A and B low, 0.5 fF) and 1.0863 at fs -40 C (C to X rising, A and B high, 6 fF), in the bench run on the extracted cell. Until a row holds, the ratio stands in the datasheet and the Liberty comment as a late derate, and ``block/timing.tcl`` applies it to every ma_ cell: the block's worst setup slack at ss_n40C_1v60 goes from 0.146 to -0.266 ns. One derate for every arc of a cell is pessimistic for the arcs that a skew hurts less, such as B to X on the carry path.
+     - Rows ``cross_mux2_fs``, ``cross_mux2_sf``, ``cross_maj3_fs``, ``cross_maj3_sf``, ``cross_xor3_fs`` and ``cross_xor3_sf`` (the three fs rows on ``signoff/pending``), ``tools/derate_check.tcl`` (recorded ratios against the bench) and ``tools/cross_check.tcl`` (the carry arc again in a deck of its own, within 1 %) in ``make crosscheck``, and ``tests/test_cross.tcl``.
    * - X3
      - A deck that loads its own cross-corner models still runs ss, because sign-off replaces a deck's model lines with the corner's. A copy of the pair deck with the fs section added gave S to X in 637 ps at ss_n40C_1v60, the ss value, so every cross row would read 1.000.
      - high
@@ -252,6 +252,21 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - low
      - None in sign-off, whose figure cannot be changed here, and rows ``area_mux2`` and ``area_maj3`` are stretch rows, so nothing fails and no pending row can stand. Their about text says which area they read, and the abutment area is the sites times 1.2512 um2, as the characteriser writes it.
      - The Liberty area from the sites in ``tests/test_char.tcl``, and the sign-off check ``lef`` (the LEF size against the GDS).
+   * - X6
+     - X of ma_spl_xor3_1 follows C in every state of A and B, so the characteriser, which searches a diffusion pin's net capacitance with the pin deselected, found no state for C and stopped.
+     - medium
+     - A cell may name the search state in ``diffusion_search`` for a pin that is never deselected. ma_spl_xor3_1 names A high and B low, where C passes to N0 but the root device of A holds N on the leaf of CB. The characteriser and ``benches/diffusion`` take the same state, and a named state that passes the pin to the pass node, or is not a level of every other input, is refused.
+     - ``cell_logic::search_state`` with its cases in ``tests/test_char.tcl`` (a state that passes C to N, a state out of order, a garbled level and a missing name all fail), and row ``diffusion_xor3_arcs``.
+   * - S4
+     - In ma_spl_xor3_1 the slowest rise of the pass node follows CB, the complement leaf from the C inverter: N climbs through two pass devices in series to about 0.83 V at ss -40 C and creeps, so the restoring inverter trips late. With the majority's restoring stage (2.0 um pull-down) and a 0.84 um C pMOS, the worst cold rise of a set of 30 seeds was 1008 to 1151 ps against 981 ps (points w1 to w3).
+     - high
+     - The sweep widened the C inverter's pMOS to 1.26 um, the A and B inverters to 0.65 um and the restoring pull-down to 4.0 um (point w10). The pull-down at 3.0 um (w8) missed seeds 31 to 60 at 1049 ps, and at 3.5 um (w9) at 995 ps. The cell takes 34 sites, 1.79 times sky130_fd_sc_hd__xor3_1. The wider pull-down costs fs at ss 100 C: 0.996 on the schematic at w10 and 1.041 on the extracted cell, against 0.954 at w7, which holds both seed sets with three root fingers and a 3.0 um pull-down at the same estimated 29 sites but needs a strip arranged around an odd number of root fingers, and is not drawn.
+     - ``doc/sizing.rst`` with ``sizing/results/xor3.csv``, rows ``restore_xor3_node_rise`` and ``restore_xor3_node_rise_mismatch``, and the stretch row ``area_xor3``.
+   * - S5
+     - The site estimate of the sizing sweep leaves out the routing of ma_spl_xor3_1: met1 tracks for N, CB, C, B and BB above the strip, the C and A pins on the met1 grid, and the N via between the A inverter and the pull-down. It gave 25 sites for point w1, which took 29 as drawn, and 29 for w10, which takes 34.
+     - low
+     - None. The estimate ranks points of one cell, and the drawn size is the one recorded. Every point of ma_spl_xor3_1 is judged by its rows, and the estimate chose only between w7 and w10, which it gives the same 29 sites.
+     - ``tests/test_sizing.tcl`` (the estimate of w1 is 25 sites), and ``doc/sizing.rst``.
    * - D1
      - A draw of 24 random mutations against commit a5ddf67 (seed 20261220) left three that sign off within the rows' margins, each narrowed in schematic and layout together: the output pMOS of ma_spl_maj3_1 from 1.0 to 0.9 um (C to X rise at ss -40 C 597.9 to 606.8 ps), its output nMOS from 0.65 to 0.6 um (fall at ss 100 C 543.4 to 547.3 ps), and the output pMOS of ma_spl_mux2_1 from 0.65 to 0.6 um (rise at ss -40 C 512.3 to 522.5 ps).
      - low

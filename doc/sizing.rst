@@ -68,10 +68,19 @@ ma_spl_maj3_1
 
 .. include:: sizing/maj3.rst
 
+ma_spl_xor3_1
+~~~~~~~~~~~~~
+
+No row was open before this sweep, so every miss is listed. Every two-stage point misses ``cross_xor3_fs`` at ss -40 C, at 1.12 to 1.13, as the other two cells do, and the row stands in ``signoff/pending``.
+
+.. include:: sizing/xor3.rst
+
 Output stage
 ------------
 
-Every one-stage point that finished the cross bench misses ``cross_mux2_sf`` or ``cross_maj3_sf`` at ss -40 C by 8 to 9 %, whatever its pass and output widths. The arc that sets it is X falling into 50 fF after the pass node rises. The node sits a threshold below VPWR until X has fallen far enough to turn the restore pMOS on, so the output pMOS is not quite off, and at sf it is fast enough to hold X back. In a two-stage cell the small restoring inverter drives the restore pMOS, whatever the load, and the largest sf ratio at ss -40 C is 0.93 to 0.94. A longer output pMOS (point m6) leaves X rising into 50 fF short of its rail at the end of the window. The one-stage muxes of 12 sites or more are faster on the slowest arc at ss -40 C (487 to 567 ps against 687 ps), but a stage that misses a row is not drawn, so both cells keep two stages.
+Every one-stage point of ma_spl_mux2_1 and ma_spl_maj3_1 that finished the cross bench misses ``cross_mux2_sf`` or ``cross_maj3_sf`` at ss -40 C by 8 to 9 %, whatever its pass and output widths. The arc that sets it is X falling into 50 fF after the pass node rises. The node sits a threshold below VPWR until X has fallen far enough to turn the restore pMOS on, so the output pMOS is not quite off, and at sf it is fast enough to hold X back. In a two-stage cell the small restoring inverter drives the restore pMOS, whatever the load, and the largest sf ratio at ss -40 C is 0.93 to 0.94. A longer output pMOS (point m6) leaves X rising into 50 fF short of its rail at the end of the window. The one-stage muxes of 12 sites or more are faster on the slowest arc at ss -40 C (487 to 567 ps against 687 ps), but a stage that misses a row is not drawn, so both cells keep two stages.
+
+ma_spl_xor3_1 needs no leaf inverter of its own for one stage, because swapping the leaves C and CB complements N. Its one-stage point o1 fails the same way: ``cross_xor3_sf`` at ss -40 C is 1.089, and ``cross_xor3_fs`` is 1.34 at ss 100 C and 1.57 at ss -40 C. It also misses ``pair_xor3_slowest_20f`` (1185 ps against 1113). It keeps two stages.
 
 Chosen points
 -------------
@@ -79,3 +88,5 @@ Chosen points
 ma_spl_maj3_1 is drawn at point u11, 25 sites instead of 26. Its restoring pull-down is 2.0 um instead of 2.5 um, against a restoring pMOS 0.2 um long instead of 0.15 um, so the trip point stays low. A longer pMOS lowers the trip point further and speeds the rise, but the node must then fall further against the restore pMOS: at 0.3 um (u8) the slowest arc at tt grew from 401 to 521 ps, and at 0.2 um it is 436 ps. Point u11 is also better at fs -40 C (1.13 against 1.20), a row that was open before and stays open.
 
 ma_spl_mux2_1 stays at point t1, as drawn, 14 sites. No point of 12 or 13 sites held the cold rise over both seed sets, and at 14 sites a longer restoring pMOS (t8) bought 6 % at fs -40 C for 43 % on the slowest arc at tt.
+
+ma_spl_xor3_1 is drawn at point w10, 34 sites. The rise that sets its size follows CB: C falls, the C inverter raises CB, and N climbs through two pass devices in series to about 0.83 V at ss -40 C and then creeps, so the restoring inverter trips late and mismatch of the pass devices and the pull-down spreads that rise widely. Three changes bought it back: a C inverter pMOS of 1.26 um (two fingers of 0.63 um), A and B inverters of 0.65 um, which the B to X arcs of the pair bench need, and a restoring pull-down of 4.0 um, which lowers the trip point. At 3.0 um (w8) the worst of seeds 31 to 60 was 1049 ps and at 3.5 um (w9) 995 ps, against 981. Point w7, with three root fingers and a 3.0 um pull-down, also holds both seed sets, and the estimate gives it the same 29 sites as w10. w10 is drawn because its strip keeps two fingers to every device, so N lies at both ends and in the middle, clear of the joins of N1 and N0 under the strip. With three root fingers N falls between contacts of N1 and N0, and that strip is not drawn yet. The wider pull-down costs fs at ss 100 C: w7 reads 0.954 and w10 0.996, and the extracted w10 reads 1.041, which stands in ``signoff/pending``. The site estimate runs low for this cell: it gives 25 sites for w1, which takes 29 as drawn, because it does not count the met1 tracks that carry N, CB, C, B and BB above the strip, the pin grid, or the N via between the A inverter and the pull-down.

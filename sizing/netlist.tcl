@@ -13,6 +13,8 @@ namespace eval sizing {
                        one {N 1.17 X 0.90 SB 0.86 A0B 0.60 A1B 0.60 S 0.69 A0 0.13 A1 0.12}}
         ma_spl_maj3_1 {two {N 1.61 NB 1.12 N0 0.49 N1 0.50 AB 0.93 BB 1.97 X 0.25 A 1.37 B 2.25 C 0.85}
                        one {N 1.61 X 0.90 N0 0.49 N1 0.50 AB 0.93 BB 1.97 CB 0.85 A 1.37 B 2.25 C 0.85}}
+        ma_spl_xor3_1 {two {N 1.61 NB 1.12 N0 0.49 N1 0.50 AB 0.93 BB 1.97 CB 0.85 X 0.25 A 1.37 B 2.25 C 0.85}
+                       one {N 1.61 X 0.90 N0 0.49 N1 0.50 AB 0.93 BB 1.97 CB 0.85 A 1.37 B 2.25 C 0.85}}
     }
 
     # The drawn cells' extracted delays run 4 to 6 % above the netlist with
@@ -37,6 +39,14 @@ namespace eval sizing {
             one {inv_w 0.42 leaf_nw 0.42 leaf_pw 0.42 c_w 1.0 c_nf 2 rail_w 0.5
                  a_w 1.5 a_nf 3 restore_l 0.5 restore_w 0.42 out_nw 2.0 out_nf 1
                  out_pw 0.42 out_pf 1 out_pl 0.15}
+        }
+        ma_spl_xor3_1 {
+            two {inv_w 0.42 cinv_nw 0.42 cinv_pw 0.42 b_w 1.0 b_nf 2 a_w 1.5 a_nf 3
+                 restore_l 0.5 restore_w 0.42 trip_nw 2.0 trip_nf 1 trip_pw 0.42
+                 trip_pl 0.2 out_nw 0.65 out_pw 1.0 out_pf 2}
+            one {inv_w 0.42 cinv_nw 0.42 cinv_pw 0.42 b_w 1.0 b_nf 2 a_w 1.5 a_nf 3
+                 restore_l 0.5 restore_w 0.42 out_nw 2.0 out_nf 1 out_pw 0.42 out_pf 1
+                 out_pl 0.15}
         }
     }
 }
@@ -137,6 +147,20 @@ proc sizing::netlist {cell stage point} {
             lappend lines [device Mpass_v0 N0 BB VPWR VNB $lvt [dict get $p rail_w] 0.15]
             lappend lines [device Mpass_g1 N1 B VGND VNB $lvt [dict get $p rail_w] 0.15]
             lappend lines [device Mpass_c1 N1 BB CB VNB $lvt [dict get $p c_w] 0.15 [dict get $p c_nf]]
+            lappend lines [device Mpass_a1 N A N1 VNB $lvt [dict get $p a_w] 0.15 [dict get $p a_nf]]
+            lappend lines [device Mpass_a0 N AB N0 VNB $lvt [dict get $p a_w] 0.15 [dict get $p a_nf]]
+        }
+        ma_spl_xor3_1,two - ma_spl_xor3_1,one {
+            # a one-stage cell swaps the leaves, so that N carries !X
+            lassign [expr {$stage eq "two" ? {C CB} : {CB C}}] same other
+            lappend lines ".subckt $cell A B C VGND VNB VPB VPWR X"
+            lappend lines [inverter Ma AB A $w $w]
+            lappend lines [inverter Mb BB B $w $w]
+            lappend lines [inverter Mc CB C [dict get $p cinv_pw] [dict get $p cinv_nw]]
+            lappend lines [device Mpass_b11 N1 B $same VNB $lvt [dict get $p b_w] 0.15 [dict get $p b_nf]]
+            lappend lines [device Mpass_b10 N1 BB $other VNB $lvt [dict get $p b_w] 0.15 [dict get $p b_nf]]
+            lappend lines [device Mpass_b01 N0 B $other VNB $lvt [dict get $p b_w] 0.15 [dict get $p b_nf]]
+            lappend lines [device Mpass_b00 N0 BB $same VNB $lvt [dict get $p b_w] 0.15 [dict get $p b_nf]]
             lappend lines [device Mpass_a1 N A N1 VNB $lvt [dict get $p a_w] 0.15 [dict get $p a_nf]]
             lappend lines [device Mpass_a0 N AB N0 VNB $lvt [dict get $p a_w] 0.15 [dict get $p a_nf]]
         }

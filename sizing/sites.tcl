@@ -100,6 +100,18 @@ proc sizing::sites {cell stage point} {
                         {*}[pass_strips [list [list $c_w $c_nf] [list $c_w $c_nf]]] [list [folded $out_nw $out_nf] 1]]
             set p [list [list [strip 3] 0] [list $restore 0] [list [expr {[strip $out_pf] + $out_pl - 0.15}] 0]]
         }
+        ma_spl_xor3_1,two {
+            set n [list [list [strip 3] 0] {*}[pass_strips [list [list $a_w $a_nf] [list $a_w $a_nf] \
+                        [list $b_w $b_nf] [list $b_w $b_nf] [list $b_w $b_nf] [list $b_w $b_nf]]] \
+                        [list [folded $trip_nw $trip_nf] 1] [list [strip 1] 0]]
+            set p [list [list [strip 3] 0] [list $restore 0] [list [expr {[strip 1] + $trip_pl - 0.15}] 0] [list [strip $out_pf] 0]]
+        }
+        ma_spl_xor3_1,one {
+            set n [list [list [strip 3] 0] {*}[pass_strips [list [list $a_w $a_nf] [list $a_w $a_nf] \
+                        [list $b_w $b_nf] [list $b_w $b_nf] [list $b_w $b_nf] [list $b_w $b_nf]]] \
+                        [list [folded $out_nw $out_nf] 1]]
+            set p [list [list [strip 3] 0] [list $restore 0] [list [expr {[strip $out_pf] + $out_pl - 0.15}] 0]]
+        }
     }
     set length [expr {max([row_length $n], [row_length $p])}]
     return [expr {int(ceil($length / $site - 1e-9))}]

@@ -13,10 +13,12 @@ namespace eval sweep {
                        cross_mux2 {ss_100C_1v60 ss_n40C_1v60}}
         ma_spl_maj3_1 {restore_maj3_level {} restore_maj3_edge {} pair_maj3 {}
                        cross_maj3 {ss_100C_1v60 ss_n40C_1v60}}
+        ma_spl_xor3_1 {restore_xor3_level {} restore_xor3_edge {} pair_xor3 {}
+                       cross_xor3 {ss_100C_1v60 ss_n40C_1v60}}
     }
 
     # the short name of each cell in bench and deck names
-    variable short {ma_spl_mux2_1 mux2 ma_spl_maj3_1 maj3}
+    variable short {ma_spl_mux2_1 mux2 ma_spl_maj3_1 maj3 ma_spl_xor3_1 xor3}
 
     # samples of the mismatch row, as two independent sets of seeds
     variable sets {A {1 30} B {31 60}}

@@ -9,6 +9,7 @@ namespace eval table {
         ma_spl_mux2_1 {{cross_mux2_fs ss_n40C_1v60}}
         ma_spl_maj3_1 {{cross_maj3_fs ss_n40C_1v60} {pair_maj3_slowest ss_n40C_1v60}
                        {pair_maj3_slowest_20f ss_n40C_1v60}}
+        ma_spl_xor3_1 {}
     }
 }
 

@@ -51,6 +51,25 @@ raises "select on no input fails" {cell_logic::load $networks carry_select} "*se
 raises "short row fails" {cell_logic::load $networks carry_short} "*row 'N A N1' *"
 raises "network without a pass node fails" {cell_logic::load $networks carry_no_node} "*no pass node"
 
+# the state in which a diffusion pin's net capacitance is searched
+set sum [cell_logic::load $root ma_spl_xor3_1]
+returns "committed sum cell loads" {dict get $sum network} {{N A N1 N0} {N1 B C !C} {N0 B !C C}}
+returns "a deselected state is searched where there is one" {cell_logic::search_state $mux A1 X} {A0 0 S 0}
+returns "C of the sum is searched in its named state" {cell_logic::search_state $sum C X} {A 1 B 0}
+returns "the named state leaves N on the leaf of CB" {cell_logic::leaf $sum N {A 1 B 0 C 1}} !C
+raises "a named state that passes C to N fails" {
+    cell_logic::search_state [dict replace $sum diffusion_search {C {A 1 B 1}}] C X
+} "*passes C to N"
+raises "a named state out of order fails" {
+    cell_logic::search_state [dict replace $sum diffusion_search {C {B 0 A 1}}] C X
+} "*no level of each of A, B"
+raises "a named state with a garbled level fails" {
+    cell_logic::search_state [dict replace $sum diffusion_search {C {A x B 0}}] C X
+} "*no level of each of A, B"
+raises "a pin never deselected and never named fails" {
+    cell_logic::search_state [dict replace $sum diffusion_search {}] C X
+} "*never deselected, and diffusion_search names no state*"
+
 # transition index of each pin
 proc search_slews {runs pin} {
     set found {}

@@ -47,6 +47,7 @@ proc figure_expression {text figure} {
 foreach {name deck worsts} {
     ma_spl_mux2_1 mux2.sp {5 {own_worst_ps kit_worst_ps} 20 {own_worst_20f_ps kit_worst_20f_ps}}
     ma_spl_maj3_1 maj3.sp {5 {own_worst_ps kit_worst_ps} 20 {own_worst_20f_ps kit_worst_20f_ps}}
+    ma_spl_xor3_1 xor3.sp {5 {own_worst_ps kit_worst_ps} 20 {own_worst_20f_ps kit_worst_20f_ps}}
 } {
     set cell [cell_logic::load $root $name]
     set text [slurp [file join $committed $deck]]
@@ -83,6 +84,10 @@ returns "maj3 C to X falling with A low and B high" \
     {regexp -line {^\.meas tran own_c_fall_al_bh_20f trig v\(own_c_al_bh_20f_c\) \S+ fall=1 targ v\(own_c_al_bh_20f_x\) \S+ fall=1$} [slurp [file join $committed maj3.sp]]} 1
 returns "mux S to X falling with A0 high and A1 low" \
     {regexp -line {^\.meas tran own_s_fall_a0h_a1l_5f trig v\(own_s_a0h_a1l_5f_s\) \S+ rise=1 targ v\(own_s_a0h_a1l_5f_x\) \S+ fall=1$} [slurp [file join $committed mux2.sp]]} 1
+returns "xor3 C to X falling where X follows the complement of C" \
+    {regexp -line {^\.meas tran own_c_fall_ah_bl_5f trig v\(own_c_ah_bl_5f_c\) \S+ rise=1 targ v\(own_c_ah_bl_5f_x\) \S+ fall=1$} [slurp [file join $committed xor3.sp]]} 1
+returns "xor3 C to X falling where X follows C" \
+    {regexp -line {^\.meas tran own_c_fall_ah_bh_5f trig v\(own_c_ah_bh_5f_c\) \S+ fall=1 targ v\(own_c_ah_bh_5f_x\) \S+ fall=1$} [slurp [file join $committed xor3.sp]]} 1
 
 # refuse a second folder
 lassign [run $generator $folder $folder] status output

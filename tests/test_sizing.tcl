@@ -33,7 +33,13 @@ returns "wiring is scaled" {
     regexp -line {^CwN N VGND 1.521f$} [sizing::netlist ma_spl_mux2_1 one {}]
 } 1
 raises "unknown parameter fails" {sizing::netlist ma_spl_mux2_1 one {trip_nw 2.0}} "*has no parameter trip_nw"
-raises "unknown cell fails" {sizing::netlist ma_spl_xor3_1 one {}} "*no one-stage topology for ma_spl_xor3_1"
+raises "unknown cell fails" {sizing::netlist ma_spl_xor2_1 one {}} "*no one-stage topology for ma_spl_xor2_1"
+returns "two-stage xor3 passes C where B is high under A" {
+    regexp -line {^XMpass_b11_0 N1 B C VNB } [sizing::netlist ma_spl_xor3_1 two {}]
+} 1
+returns "one-stage xor3 swaps the leaves" {
+    regexp -line {^XMpass_b11_0 N1 B CB VNB } [sizing::netlist ma_spl_xor3_1 one {}]
+} 1
 raises "zero fingers fail" {sizing::netlist ma_spl_mux2_1 one {pass_nf 0}} "*Mpass0 has 0 fingers"
 raises "short channel fails" {sizing::netlist ma_spl_mux2_1 one {restore_l 0.14}} "*Mrestore has w 0.42 and l 0.14"
 
@@ -41,6 +47,9 @@ raises "short channel fails" {sizing::netlist ma_spl_mux2_1 one {restore_l 0.14}
 returns "drawn mux2 is 14 sites" {sizing::sites ma_spl_mux2_1 two {}} 14
 returns "maj3 before the sweep is 26 sites" {sizing::sites ma_spl_maj3_1 two {}} 26
 returns "maj3 at point u11 is 25 sites" {sizing::sites ma_spl_maj3_1 two {trip_nw 2.0 trip_pl 0.2}} 25
+# The xor3 estimate leaves out the met1 tracks over its strip and the pin grid,
+# so the drawn cell at point w1 takes 29 sites (doc/sizing.rst).
+returns "xor3 at point w1 is estimated at 25 sites" {sizing::sites ma_spl_xor3_1 two {cinv_pw 0.84 a_w 1.0 a_nf 2}} 25
 returns "a wide finger is drawn along the strip" {
     expr {[sizing::sites ma_spl_mux2_1 one {pass_w 1.0 pass_nf 1}] > [sizing::sites ma_spl_mux2_1 one {pass_w 0.5 pass_nf 1}]}
 } 1
@@ -95,7 +104,7 @@ returns "margin takes the worst supply" {lsearch -inline -index 0 $table restore
     {restore_mux2_margin ss_n40C_1v60 0.19 V min 0.2 0}
 
 # the recorded tables against their generator
-foreach {cell short} {ma_spl_mux2_1 mux2 ma_spl_maj3_1 maj3} {
+foreach {cell short} {ma_spl_mux2_1 mux2 ma_spl_maj3_1 maj3 ma_spl_xor3_1 xor3} {
     set points [lsort [glob [file join $root sizing points ${short}_*.points]]]
     set table [table::write $cell [file join $root sizing results $short.csv] $points]
     returns "doc/sizing/$short.rst is the generator's" {expr {$table eq [slurp [file join $root doc sizing $short.rst]]}} 1

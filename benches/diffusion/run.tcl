@@ -145,12 +145,13 @@ proc settings {vector pin capacitance slew} {
     return $found
 }
 
-# net capacitance of each diffusion pin, edge and point, deselected: two secant steps from 0 and 100 fF
+# net capacitance of each diffusion pin, edge and point, with the pin off the
+# pass node as the characteriser searches it: two secant steps from 0 and 100 fF
 set targets {}
 foreach pin [dict get $cell diffusion] {
-    set quiet [lindex [cell_logic::quiet_states $cell $pin $output] 0]
+    set side [cell_logic::search_state $cell $pin $output]
     foreach edge {rise fall} {
-        set vector [concat $quiet [list $pin [expr {$edge eq "rise" ? 0 : 1}]]]
+        set vector [concat $side [list $pin [expr {$edge eq "rise" ? 0 : 1}]]]
         foreach point [dict keys $points] {
             lappend targets [list $pin $edge $point $vector [lindex [dict get $points $point] 0]]
         }

@@ -7,7 +7,7 @@ source [file join $root char cell.tcl]
 
 set driver sky130_fd_sc_hd__buf_1
 set loads {5 20}
-set decks {ma_spl_mux2_1 mux2 ma_spl_maj3_1 maj3}
+set decks {ma_spl_mux2_1 mux2 ma_spl_maj3_1 maj3 ma_spl_xor3_1 xor3}
 
 if {[llength $argv] > 1} {
     puts stderr "usage: write.tcl \[FOLDER\]"

@@ -12,12 +12,15 @@ Every cell draws an hvtp band along VPWR (y = 2.34 to 2.72 um), because every hd
 |---|---|---|---|---|---|---|
 | ma_spl_mux2_1 | X = S ? A1 : A0 | mux2_1 | 14 | 17.52 (11.26) | 9, 11 drawn (12) | drawn, LVS and DRC clean, characterised at the three corners, restore and diffusion benches pass, routed in the block |
 | ma_spl_maj3_1 | X = MAJ(A, B, C) | maj3_1 | 25 | 31.28 (10.01) | 15, 22 drawn (14) | drawn, LVS and DRC clean, characterised at the three corners, restore and diffusion benches pass, routed in the block; its slowest arc at ss_n40C_1v60 is open |
+| ma_spl_xor3_1 | X = A ^ B ^ C | xor3_1 | 34 | 42.54 (23.77) | 17, 25 drawn (22) | drawn, LVS and DRC clean, characterised at the three corners, restore and diffusion benches pass, routed in the block |
 
 ma_spl_mux2_1 has two nfet_01v8_lvt fingers of 0.5 um in each pass device, an nfet_01v8_lvt pull-down of 1.5 um against a pfet_01v8 of 0.42 um in the restoring inverter, and an output inverter of 0.65 um each.
 
 ma_spl_maj3_1 maps the carry's decision diagram (order A, B, C) onto six nfet_01v8_lvt pass devices, with its leaves on VPWR and VGND, so only C reaches a source. The two C devices are two fingers of 0.5 um, the two root devices three, and the two rail devices one. Its restoring pull-down is one unfolded nfet_01v8_lvt of 2.0 um against a restoring pMOS 0.2 um long, which sets the trip point low, and its output pMOS is two fingers of 0.5 um, because the pass node charges through two devices in series and its cold rise must hold over mismatch. The pass strip is one diffusion of 12 fingers.
 
-Both cells are sized for the smallest area that meets every row, by the sweep in `sizing/`, and keep two output stages. `doc/sizing.rst` gives every point tried, with its figures and the command that ran it. A one-stage cell misses the sf rows at ss -40 C, and every smaller two-stage point misses the cold rise over one of two sets of 30 seeds. Both cells stay larger than their hd twins (stretch rows `area_mux2` and `area_maj3`), so an area-driven mapper will not pick them.
+ma_spl_xor3_1 maps the decision diagram of A ^ B ^ C (order A, B, C) onto six nfet_01v8_lvt pass devices. Its leaves are C and its complement CB from a local inverter, so every path from C is two devices deep and C is its only diffusion input. Every pass device is two fingers of 0.5 um, and one strip of 12 fingers holds them all, with N at both ends and in the middle. The A and B inverters are 0.65 um, and the C inverter's pMOS is two fingers of 0.63 um, because the rise that follows CB waits on it. Its restoring pull-down is one unfolded nfet_01v8_lvt of 3.0 um against a 0.2 um long restoring pMOS, and the output stage is that of ma_spl_maj3_1. Inside the cell, N, CB, C, B and BB run on met1 above the strip.
+
+All three cells are sized by the sweep in `sizing/` for the smallest area that meets every row, and keep two output stages. `doc/sizing.rst` gives every point tried, with its figures and the command that ran it. A one-stage cell misses the sf rows at ss -40 C, and every smaller two-stage point misses the cold rise over one of two sets of 30 seeds. The three cells stay larger than their hd twins (stretch rows `area_mux2`, `area_maj3` and `area_xor3`), so an area-driven mapper will not pick them.
 
 The other cells, the adder slice and the studies are listed in `signoff/pending` until they are built. Each characterised cell has a datasheet in `doc/datasheets/`.
 
@@ -100,7 +103,7 @@ The extraction in `make` holds each layout to the netlist just written into `bui
 
 ## Routed block
 
-`block/marrow_block.v` holds a registered 8-bit two-way select and a registered carry chain. Nineteen sky130_fd_sc_hd__dfxtp_1 flip-flops hold A, B, the select and two carry-ins. Eight ma_spl_mux2_1 choose between A and B, and eight ma_spl_maj3_1 form the carries of A plus B, in two nibbles that each start from their own carry-in, as the halves of a carry-select adder do. Sixteen more flip-flops register the results, all on one clock of 4 ns. `make block` places and routes it with OpenROAD-flow-scripts on the sky130hd platform in `build/block/`, reading the committed LEF and Liberty files and the GDS that `make cells` draws. The flow times all three locked corners, each with the kit's hd Liberty of that corner beside ours, and its only seed is fixed (`OR_SEED = 1`). The kit's tap cell stands in columns 14 um apart.
+`block/marrow_block.v` holds a registered 8-bit two-way select and a registered chain of full adders. Nineteen sky130_fd_sc_hd__dfxtp_1 flip-flops hold A, B, the select and two carry-ins. Eight ma_spl_mux2_1 choose between A and B. Eight ma_spl_maj3_1 form the carries of A plus B, in two nibbles that each start from their own carry-in, as the halves of a carry-select adder do, and eight ma_spl_xor3_1 form the sums from the same carry-ins, so that each bit is a full adder of the two cells. Twenty-four more flip-flops register the results, all on one clock of 4 ns. `make block` places and routes it with OpenROAD-flow-scripts on the sky130hd platform in `build/block/`, reading the committed LEF and Liberty files and the GDS that `make cells` draws. The flow times all three locked corners, each with the kit's hd Liberty of that corner beside ours, and its only seed is fixed (`OR_SEED = 1`). The kit's tap cell stands in columns 14 um apart.
 
 `block/timing.tcl` then writes `build/block/timing.rpt`, which holds the worst slack at each corner and the slowest path through each input pin of the row cells. `make crosscheck` recomputes every row-cell stage of those paths from the Liberty tables (`tools/stage_check.tcl`, within 1 ps), so a table read in the wrong sense or edge shows there.
 

@@ -63,7 +63,7 @@ Levels are the operating points of every input vector: the highest low, the lowe
 
 ## Delay and energy
 
-At an input transition of 150 ps and a load of 6.00 fF, beside sky130_fd_sc_hd__maj3_1 in the kit's Liberty at the same point. Diffusion inputs are driven by sky130_fd_sc_hd__buf_1, and their transition is the pin's own. Energy is the internal energy of a rise and a fall of X together.
+At an input transition of 150 ps and a load of 6.00 fF, beside sky130_fd_sc_hd__maj3_1 in the kit's Liberty at the same point. Diffusion inputs are driven by sky130_fd_sc_hd__buf_1, and their transition is the pin's own, or the first value of the pin's index where that lies above the point. Energy is the internal energy of a rise and a fall of X together.
 
 | corner | arc | rise (ps) | sky130_fd_sc_hd__maj3_1 rise (ps) | fall (ps) | sky130_fd_sc_hd__maj3_1 fall (ps) | energy (fJ) | sky130_fd_sc_hd__maj3_1 energy (fJ) |
 |---|---|---|---|---|---|---|---|
