@@ -248,9 +248,9 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - Every one-stage point misses ``cross_mux2_sf`` or ``cross_maj3_sf`` at ss -40 C, at 1.08 to 1.09, whatever its pass and output widths (m1 to m5, j1 to j4), on X falling into 50 fF after the pass node rises. The node sits a threshold below VPWR until X has fallen far enough to turn the restore pMOS on, and at sf the output pMOS is fast enough to hold X back. A longer output pMOS (m6) leaves X rising into 50 fF short of its rail. Both cells keep two stages, so their diffusion inputs, the 'tool:' arcs rows and ``benches/diffusion`` stay.
      - The one-stage points of ``doc/sizing.rst`` and the decks of ``sizing/one_stage``, and rows ``cross_mux2_sf`` and ``cross_maj3_sf``.
    * - S3
-     - Sign-off's figure ``CELL.area_um2`` is the bounding box of the cell's GDS, which includes the nwell's 0.19 um overhang on each side and the implants above VPWR and below VGND: 21.82 um2 for ma_spl_mux2_1 and 38.02 um2 for ma_spl_maj3_1, against the abutment boxes of 17.52 and 31.28 um2 that the LEF and Liberty give and a mapper uses. The kit's areas, the bounds of the area rows, are abutment boxes.
+     - Sign-off's figure ``CELL.area_um2`` is the bounding box of the cell's GDS, which includes the nwell's 0.19 um overhang on each side and the implants above VPWR and below VGND: 21.82 um2 for ma_spl_mux2_1, 38.02 um2 for ma_spl_maj3_1 and 51.26 um2 for ma_spl_xor3_1, against the abutment boxes of 17.52, 31.28 and 42.54 um2 that the LEF and Liberty give and a mapper uses. The kit's areas, the bounds of the area rows, are abutment boxes.
      - low
-     - None in sign-off, whose figure cannot be changed here, and rows ``area_mux2`` and ``area_maj3`` are stretch rows, so nothing fails and no pending row can stand. Their about text says which area they read, and the abutment area is the sites times 1.2512 um2, as the characteriser writes it.
+     - None in sign-off, whose figure cannot be changed here, and rows ``area_mux2``, ``area_maj3`` and ``area_xor3`` are stretch rows, so nothing fails and no pending row can stand. Their about text says which area they read, and the abutment area is the sites times 1.2512 um2, as the characteriser writes it.
      - The Liberty area from the sites in ``tests/test_char.tcl``, and the sign-off check ``lef`` (the LEF size against the GDS).
    * - X6
      - X of ma_spl_xor3_1 follows C in every state of A and B, so the characteriser, which searches a diffusion pin's net capacitance with the pin deselected, found no state for C and stopped.
@@ -267,6 +267,11 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - low
      - None. The estimate ranks points of one cell, and the drawn size is the one recorded. Every point of ma_spl_xor3_1 is judged by its rows, and the estimate chose only between w7 and w10, which it gives the same 29 sites.
      - ``tests/test_sizing.tcl`` (the estimate of w1 is 25 sites), and ``doc/sizing.rst``.
+   * - B6
+     - With the sum path missing setup at ss_n40C_1v60, the flow's timing repair at global route swapped two ma_spl_maj3_1 of the block for sky130_fd_sc_hd__maj3_2, although the platform sets ``MATCH_CELL_FOOTPRINT``. This flow passes that variable to the floorplan, place, CTS and route stages but not to global route, whose ``repair_timing`` ran without ``-match_cell_footprint``.
+     - high
+     - ``block/config.mk`` sets ``DONT_USE_CELLS`` to the kit's mux2, maj3 and xor3 cells, so no repair can reach a kit twin. The block then keeps eight of each row cell, and its setup slack at ss_n40C_1v60 is -0.453 ns, which stands in ``signoff/pending``.
+     - No check of its own. In this run ``6_final.v`` holds eight each of ma_spl_mux2_1, ma_spl_maj3_1 and ma_spl_xor3_1 and no kit mux2, maj3 or xor3 cell. The footprints themselves are held by ``tests/test_footprint.tcl`` (T3).
    * - D1
      - A draw of 24 random mutations against commit a5ddf67 (seed 20261220) left three that sign off within the rows' margins, each narrowed in schematic and layout together: the output pMOS of ma_spl_maj3_1 from 1.0 to 0.9 um (C to X rise at ss -40 C 597.9 to 606.8 ps), its output nMOS from 0.65 to 0.6 um (fall at ss 100 C 543.4 to 547.3 ps), and the output pMOS of ma_spl_mux2_1 from 0.65 to 0.6 um (rise at ss -40 C 512.3 to 522.5 ps).
      - low

@@ -89,4 +89,4 @@ ma_spl_maj3_1 is drawn at point u11, 25 sites instead of 26. Its restoring pull-
 
 ma_spl_mux2_1 stays at point t1, as drawn, 14 sites. No point of 12 or 13 sites held the cold rise over both seed sets, and at 14 sites a longer restoring pMOS (t8) bought 6 % at fs -40 C for 43 % on the slowest arc at tt.
 
-ma_spl_xor3_1 is drawn at point w10, 34 sites. The rise that sets its size follows CB: C falls, the C inverter raises CB, and N climbs through two pass devices in series to about 0.83 V at ss -40 C and then creeps, so the restoring inverter trips late and mismatch of the pass devices and the pull-down spreads that rise widely. Three changes bought it back: a C inverter pMOS of 1.26 um (two fingers of 0.63 um), A and B inverters of 0.65 um, which the B to X arcs of the pair bench need, and a restoring pull-down of 4.0 um, which lowers the trip point. At 3.0 um (w8) the worst of seeds 31 to 60 was 1049 ps and at 3.5 um (w9) 995 ps, against 981. Point w7, with three root fingers and a 3.0 um pull-down, also holds both seed sets, and the estimate gives it the same 29 sites as w10. w10 is drawn because its strip keeps two fingers to every device, so N lies at both ends and in the middle, clear of the joins of N1 and N0 under the strip. With three root fingers N falls between contacts of N1 and N0, and that strip is not drawn yet. The wider pull-down costs fs at ss 100 C: w7 reads 0.954 and w10 0.996, and the extracted w10 reads 1.041, which stands in ``signoff/pending``. The site estimate runs low for this cell: it gives 25 sites for w1, which takes 29 as drawn, because it does not count the met1 tracks that carry N, CB, C, B and BB above the strip, the pin grid, or the N via between the A inverter and the pull-down.
+ma_spl_xor3_1 is drawn at point w10, 34 sites. The rise that sets its size follows CB: C falls, the C inverter raises CB, and N climbs through two pass devices in series to about 0.83 V at ss -40 C and then creeps, so the restoring inverter trips late and mismatch of the pass devices and the pull-down spreads that rise widely. Three changes bought it back: a C inverter pMOS of 1.26 um (two fingers of 0.63 um), A and B inverters of 0.65 um, which the B to X arcs of the pair bench need, and a restoring pull-down of 4.0 um, which lowers the trip point. At 3.0 um (w8) the worst of seeds 31 to 60 was 1049 ps and at 3.5 um (w9) 995 ps, against 981. On the extracted cell the 30 seeds of the sign-off run reach 986.1 ps, 2 % over the bound, because the met1 tracks over its strip add wiring that the sweep netlist, which takes its wiring from ma_spl_maj3_1, leaves out. That row stands in ``signoff/pending``. Point w7, with three root fingers and a 3.0 um pull-down, also holds both seed sets, and the estimate gives it the same 29 sites as w10. w10 is drawn because its strip keeps two fingers to every device, so N lies at both ends and in the middle, clear of the joins of N1 and N0 under the strip. With three root fingers N falls between contacts of N1 and N0, and that strip is not drawn yet. The wider pull-down costs fs at ss 100 C: w7 reads 0.954 and w10 0.996, and the extracted w10 reads 1.041, which stands in ``signoff/pending``. The site estimate runs low for this cell: it gives 25 sites for w1, which takes 29 as drawn, because it does not count the met1 tracks that carry N, CB, C, B and BB above the strip, the pin grid, or the N via between the A inverter and the pull-down.

@@ -12,13 +12,13 @@ Every cell draws an hvtp band along VPWR (y = 2.34 to 2.72 um), because every hd
 |---|---|---|---|---|---|---|
 | ma_spl_mux2_1 | X = S ? A1 : A0 | mux2_1 | 14 | 17.52 (11.26) | 9, 11 drawn (12) | drawn, LVS and DRC clean, characterised at the three corners, restore and diffusion benches pass, routed in the block |
 | ma_spl_maj3_1 | X = MAJ(A, B, C) | maj3_1 | 25 | 31.28 (10.01) | 15, 22 drawn (14) | drawn, LVS and DRC clean, characterised at the three corners, restore and diffusion benches pass, routed in the block; its slowest arc at ss_n40C_1v60 is open |
-| ma_spl_xor3_1 | X = A ^ B ^ C | xor3_1 | 34 | 42.54 (23.77) | 17, 25 drawn (22) | drawn, LVS and DRC clean, characterised at the three corners, restore and diffusion benches pass, routed in the block |
+| ma_spl_xor3_1 | X = A ^ B ^ C | xor3_1 | 34 | 42.54 (23.77) | 17, 25 drawn (22) | drawn, LVS and DRC clean, characterised at the three corners, routed in the block; its cold rise over mismatch and one arc of the diffusion bench are open |
 
 ma_spl_mux2_1 has two nfet_01v8_lvt fingers of 0.5 um in each pass device, an nfet_01v8_lvt pull-down of 1.5 um against a pfet_01v8 of 0.42 um in the restoring inverter, and an output inverter of 0.65 um each.
 
 ma_spl_maj3_1 maps the carry's decision diagram (order A, B, C) onto six nfet_01v8_lvt pass devices, with its leaves on VPWR and VGND, so only C reaches a source. The two C devices are two fingers of 0.5 um, the two root devices three, and the two rail devices one. Its restoring pull-down is one unfolded nfet_01v8_lvt of 2.0 um against a restoring pMOS 0.2 um long, which sets the trip point low, and its output pMOS is two fingers of 0.5 um, because the pass node charges through two devices in series and its cold rise must hold over mismatch. The pass strip is one diffusion of 12 fingers.
 
-ma_spl_xor3_1 maps the decision diagram of A ^ B ^ C (order A, B, C) onto six nfet_01v8_lvt pass devices. Its leaves are C and its complement CB from a local inverter, so every path from C is two devices deep and C is its only diffusion input. Every pass device is two fingers of 0.5 um, and one strip of 12 fingers holds them all, with N at both ends and in the middle. The A and B inverters are 0.65 um, and the C inverter's pMOS is two fingers of 0.63 um, because the rise that follows CB waits on it. Its restoring pull-down is one unfolded nfet_01v8_lvt of 3.0 um against a 0.2 um long restoring pMOS, and the output stage is that of ma_spl_maj3_1. Inside the cell, N, CB, C, B and BB run on met1 above the strip.
+ma_spl_xor3_1 maps the decision diagram of A ^ B ^ C (order A, B, C) onto six nfet_01v8_lvt pass devices. Its leaves are C and its complement CB from a local inverter, so every path from C is two devices deep and C is its only diffusion input. Every pass device is two fingers of 0.5 um, and one strip of 12 fingers holds them all, with N at both ends and in the middle. The A and B inverters are 0.65 um, and the C inverter's pMOS is two fingers of 0.63 um, because the rise that follows CB waits on it. Its restoring pull-down is one unfolded nfet_01v8_lvt of 4.0 um against a 0.2 um long restoring pMOS, which sets the trip point low, and the output stage is that of ma_spl_maj3_1. Inside the cell, N, CB, C, B and BB run on met1 above the strip.
 
 All three cells are sized by the sweep in `sizing/` for the smallest area that meets every row, and keep two output stages. `doc/sizing.rst` gives every point tried, with its figures and the command that ran it. A one-stage cell misses the sf rows at ss -40 C, and every smaller two-stage point misses the cold rise over one of two sets of 30 seeds. The three cells stay larger than their hd twins (stretch rows `area_mux2`, `area_maj3` and `area_xor3`), so an area-driven mapper will not pick them.
 
@@ -56,9 +56,23 @@ These figures come from the same run. The rise and fall are C to X with C driven
 
 Over 30 mismatch samples at ss_n40C_1v60 the C rise spreads from 531 to 756 ps (sigma 58 ps), against the 893 ps bound of row `restore_maj3_node_rise_mismatch`. Behind buf_1, B to X rising at ss_n40C_1v60 exceeds 893 ps, maj3_1's slowest arc in the kit's Liberty, and stands in `signoff/pending` (review row M3). In the Liberty files at 50 ps and 5 fF the slowest arcs are 416, 646 and 868 ps at the three corners (B to X), against maj3_1's 364, 790 and 893 ps.
 
+### ma_spl_xor3_1 at the locked corners
+
+These figures come from the same run. The rise and fall are C to X with C driven by nand2_1 and 5 fF on X, the slowest of the four pass paths: A and B both high or both low, where N follows C, and one high, where N follows CB. sky130_fd_sc_hd__xor3_1 is driven the same way in the same deck. The last two columns compare the slowest arc of each cell over every side state of every pin, each pin behind buf_1 and 5 fF on X (`signoff sim signoff/marrow.toml pair_xor3` at each corner).
+
+| corner | trip point (V) | low level (V) | least margin (V) | rise / fall (ps) | xor3_1 rise / fall (ps) | slowest arc (ps) | over xor3_1's |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.606 | 0.108 | 0.491 | 218 / 508 | 207 / 220 | 524 | 1.27 |
+| ss_100C_1v60 | 0.576 | 0.114 | 0.459 | 472 / 840 | 333 / 370 | 863 | 1.24 |
+| ss_n40C_1v60 | 0.595 | 0.054 | 0.541 | 805 / 847 | 382 / 498 | 941 | 1.06 |
+
+Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 772 to 986 ps (sigma 55 ps), and two samples exceed the 981 ps bound of row `restore_xor3_node_rise_mismatch`, which stands in `signoff/pending` (review rows S4 and S5). The slowest rise follows CB, which the C inverter raises before N climbs through two pass devices. In the Liberty files at 50 ps and 5 fF, xor3_1's slowest arcs are 405, 820 and 981 ps (A to X falling).
+
+With ma_spl_maj3_1 this cell forms a full adder of 32 devices (47 drawn) on 73.82 um2, against 28 devices and 20.02 um2 for sky130_fd_sc_hd__fa_1 and 22 devices in "A New Low-Power Circuit Technology based on Pass-Transistor Logic" (section 3.1).
+
 ### Beside the paired hd cells at 20 fF
 
-The pair benches load X with 5 fF and with 20 fF, and switch every pin under every side state that makes X follow it. Rows `pair_mux2_slowest_20f` and `pair_maj3_slowest_20f` hold the slowest arc at 20 fF to the paired cell's slowest arc in the kit's ss_n40C_1v60 Liberty at 50 ps and 20 fF, which is 935 ps for mux2_1 (S to X falling) and 1024 ps for maj3_1 (B to X falling). ma_spl_maj3_1 misses it at ss_n40C_1v60 and stands in `signoff/pending`. These figures come from `signoff sim` of each bench at each corner. In the same decks mux2_1's slowest arc is S to X falling with A0 high and A1 low, and maj3_1's is C to X falling with A low and B high, at every corner and load.
+The pair benches load X with 5 fF and with 20 fF, and switch every pin under every side state that makes X follow it. Rows `pair_mux2_slowest_20f`, `pair_maj3_slowest_20f` and `pair_xor3_slowest_20f` hold the slowest arc at 20 fF to the paired cell's slowest arc in the kit's ss_n40C_1v60 Liberty at 50 ps and 20 fF, which is 935 ps for mux2_1 (S to X falling), 1024 ps for maj3_1 (B to X falling) and 1113 ps for xor3_1 (A to X falling). ma_spl_maj3_1 misses it at ss_n40C_1v60 and stands in `signoff/pending`. These figures come from `signoff sim` of each bench at each corner. In the same decks mux2_1's slowest arc is S to X falling with A0 high and A1 low, and maj3_1's is C to X falling with A low and B high, at every corner and load.
 
 | cell | corner | slowest arc at 20 fF (ps) | arc | paired cell (ps) | ratio |
 |---|---|---|---|---|---|
@@ -68,6 +82,9 @@ The pair benches load X with 5 fF and with 20 fF, and switch every pin under eve
 | ma_spl_maj3_1 | tt_025C_1v80 | 481 | B to X falling, A high, C low | 476 | 1.01 |
 | ma_spl_maj3_1 | ss_100C_1v60 | 753 | B to X falling, A high, C low | 809 | 0.93 |
 | ma_spl_maj3_1 | ss_n40C_1v60 | 1146 | B to X rising, A high, C low | 896 | 1.28 |
+| ma_spl_xor3_1 | tt_025C_1v80 | 599 | B to X falling, A high, C high | 500 | 1.20 |
+| ma_spl_xor3_1 | ss_100C_1v60 | 974 | C to X falling, A low, B high | 826 | 1.18 |
+| ma_spl_xor3_1 | ss_n40C_1v60 | 1104 | B to X rising, A low, C high | 1000 | 1.10 |
 
 `benches/pair/write.tcl` writes both decks from the cell descriptions, and `tests/test_pair_decks.tcl` fails when a committed deck differs from its output. After you change a cell's pins or function, run `tclsh benches/pair/write.tcl` and commit the decks.
 
@@ -81,6 +98,8 @@ The specification locks no skewed corner, but an SPL rise is slower at fs than a
 | ma_spl_mux2_1 | ss_n40C_1v60 | 1.186 | A1 to X rising, A0 low, S high, 6 fF | 0.935 | 0.65 / 0.98 |
 | ma_spl_maj3_1 | ss_100C_1v60 | 0.970 | C to X rising, A low, B high, 6 fF | 0.856 | 0.70 / 0.84 |
 | ma_spl_maj3_1 | ss_n40C_1v60 | 1.138 | C to X rising, A high, B low, 6 fF | 0.955 | 0.65 / 0.99 |
+| ma_spl_xor3_1 | ss_100C_1v60 | 1.041 | C to X rising, A low, B low, 0.5 fF | 0.812 | 0.75 / 0.85 |
+| ma_spl_xor3_1 | ss_n40C_1v60 | 1.086 | C to X rising, A high, B high, 6 fF | 0.901 | 0.69 / 0.94 |
 
 Both fs rows miss at ss_n40C_1v60 and stand in `signoff/pending`. Until they hold, each cell's `cell.tcl` records its ratios rounded up, the Liberty file of that corner gives the larger as a late derate in a comment on the cell (1.19 for ma_spl_mux2_1 and 1.14 for ma_spl_maj3_1), and so does the datasheet. When you time a block at ss_n40C_1v60, apply it with `set_timing_derate -late -cell_delay` to every instance of the cell, as `block/timing.tcl` does. `make crosscheck` fails when a recorded ratio differs from the bench's figure (`tools/derate_check.tcl`).
 
@@ -107,17 +126,17 @@ The extraction in `make` holds each layout to the netlist just written into `bui
 
 `block/timing.tcl` then writes `build/block/timing.rpt`, which holds the worst slack at each corner and the slowest path through each input pin of the row cells. `make crosscheck` recomputes every row-cell stage of those paths from the Liberty tables (`tools/stage_check.tcl`, within 1 ps), so a table read in the wrong sense or edge shows there.
 
-The signoff `routed` check holds the block to the cells as now drawn, and to Magic and KLayout DRC and to LVS of its GDS. These figures come from `make block` on eight cores, which took 2 min 35 s:
+The signoff `routed` check holds the block to the cells as now drawn, and to Magic and KLayout DRC and to LVS of its GDS. The timing repair that this flow runs at global route ignores `MATCH_CELL_FOOTPRINT`, and it swapped two ma_spl_maj3_1 for sky130_fd_sc_hd__maj3_2, so `block/config.mk` keeps the kit's mux2, maj3 and xor3 cells out of the block. These figures come from `make block` on eight cores, which took 2 min 6 s:
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | slowest path through a row cell, slack (ns) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.957 | 0.466 | 1.957 |
-| ss_100C_1v60 | 0.451 | 1.001 | 0.451 |
-| ss_n40C_1v60 | 0.146 | 1.018 | 0.146 |
+| tt_025C_1v80 | 1.681 | 0.502 | 1.681 |
+| ss_100C_1v60 | 0.081 | 1.065 | 0.081 |
+| ss_n40C_1v60 | -0.453 | 1.075 | -0.453 |
 
-With the cross-corner derate on every ma_ cell (`derated` lines of `build/block/timing.rpt`), the worst setup slack at ss_n40C_1v60 is -0.266 ns, so the block misses its 4 ns clock at fs -40 C by that estimate. One derate for every arc of a cell is pessimistic, because the carry path also runs B to X, which fs slows less than C to X. At ss_100C_1v60 no derate is needed, and the slack stays 0.451 ns.
+The block misses its 4 ns clock at ss_n40C_1v60 by 0.453 ns, on the upper nibble's sum path from ci_reg_1 through carry_4, carry_5 and carry_6 to sum_7 and s_reg_7, and this stands in `signoff/pending`. With the cross-corner derate on every ma_ cell (`derated` lines of `build/block/timing.rpt`), the worst setup slack is 0.067 ns at ss_100C_1v60, where ma_spl_xor3_1 takes a derate of 1.05, and -0.876 ns at ss_n40C_1v60. One derate for every arc of a cell is pessimistic, because the carry path also runs B to X, which fs slows less than C to X.
 
-The worst setup path at tt_025C_1v80 is the upper nibble's carry chain, from b_reg_4 to co_reg_7. The flow places 192 fill cells, and the cells cover 1543 um2 of a 2522 um2 core (61 %). The select flip-flop drives all eight S pins, so S to X is the slowest mux arc at every corner. A carry drives the next C with an edge below that pin's first index at tt, and OpenSTA extrapolates there (K1 in `doc/design_review.rst`).
+The same sum path is the worst at every corner. The flow places 294 fill cells, and the cells cover 2300 um2 of the core (61 %). The select flip-flop drives all eight S pins, so S to X is the slowest mux arc at every corner. A carry drives the next C with an edge below that pin's first index at tt, and OpenSTA extrapolates there (K1 in `doc/design_review.rst`). Timing repair swaps the symmetric pins of the sum cells, so a carry may arrive on A instead of C.
 
 ## Sign-off
 
