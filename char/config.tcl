@@ -45,8 +45,10 @@ namespace eval char {
     variable options "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
     variable max_step 0.02
 
-    # Transients for the whole library at the three corners (plan, budgets)
-    variable budget 5200
+    # Transients for the whole library at the three corners, and the time
+    # of one on one core, by kind of cell (plan, budgets)
+    variable budget {combinational 7500 flipflop 2000}
+    variable transient_time {combinational 0.15 flipflop 0.6}
 }
 
 # Whole text of a file.

@@ -64,60 +64,103 @@ proc deck::ns {value} {
     return [format %.6gn $value]
 }
 
-proc deck::pf {value} {
-    return [format %.6gp $value]
-}
-
-# Deck text for the runs. Corner is {name process vdd temp}.
-proc deck::text {cell corner runs netlist driver_netlist pdk} {
+# Deck text for the runs of one piece. Corner is {name process vdd temp}.
+proc deck::text {cell corner runs netlist driver_netlist pdk {title ""}} {
     lassign $corner corner_name process vdd temp
     set name [dict get $cell name]
     set inputs [dict get $cell inputs]
     set output [lindex [dict get $cell outputs] 0]
     set out [deck::node $output]
-    set t0 [deck::ns $char::edge_at]
 
-    set lines [list "* $name at $corner_name, written by char/char.tcl"]
+    set lines [list "* $name at $corner_name$title, written by char/char.tcl"]
     lappend lines {*}[deck::models $pdk $process]
-    lappend lines ".temp $temp" ".param vdd=$vdd"
+    lappend lines ".temp $temp"
     lappend lines ".include [file normalize $netlist]"
     if {[llength [dict get $cell diffusion]]} {
         lappend lines ".include [file normalize $driver_netlist]"
     }
 
     # supplies
-    lappend lines "vvpwr vpwr 0 {vdd}" "vvpb vpb 0 {vdd}" "vvgnd vgnd 0 0" "vvnb vnb 0 0"
-    lappend lines "vdrv_pwr vpwr_drv 0 {vdd}" "vdrv_gnd vgnd_drv 0 0"
+    lappend lines "vvpwr vpwr 0 $vdd" "vvpb vpb 0 $vdd" "vvgnd vgnd 0 0" "vvnb vnb 0 0"
+    lappend lines "vdrv_pwr vpwr_drv 0 $vdd" "vdrv_gnd vgnd_drv 0 0"
 
-    # inputs, each behind a series resistor, diffusion pins also behind buf_1
+    # Give every input a series resistor, and diffusion pins buf_1 as well.
+    # Every run sets each of these again with alter.
     set driver_ports [deck::ports $driver_netlist $char::driver]
+    set flat "pwl(0 0 [deck::seconds $char::edge_at] 0 [deck::seconds [expr {$char::edge_at + 0.01}]] 0)"
     foreach pin $inputs {
         set node [deck::node $pin]
-        lappend lines ".param ${node}_a=0 ${node}_b=0 ${node}_r=[deck::ns 0.01] ${node}_d=[deck::ns [plan::ramp $char::driver_slew]]"
-        lappend lines ".param ${node}_ri=$char::series_on ${node}_rb=$char::series_off ${node}_c=0"
-        lappend lines "v${node}_in ${node}_in 0 pwl(0 {vdd*${node}_a} $t0 {vdd*${node}_a} {$t0+${node}_r} {vdd*${node}_b})"
-        lappend lines "r${node}_in ${node}_in $node {${node}_ri}"
+        lappend lines "v${node}_in ${node}_in 0 $flat"
+        lappend lines "r${node}_in ${node}_in $node $char::series_on"
         if {$pin in [dict get $cell diffusion]} {
             set map [dict create A ${node}_drv VGND vgnd_drv VNB vgnd_drv VPB vpwr_drv VPWR vpwr_drv X ${node}_buf]
             set nodes [lmap port $driver_ports {dict get $map [string toupper $port]}]
-            lappend lines "v${node}_drv ${node}_drv 0 pwl(0 {vdd*${node}_a} $t0 {vdd*${node}_a} {$t0+${node}_d} {vdd*${node}_b})"
+            lappend lines "v${node}_drv ${node}_drv 0 $flat"
             lappend lines "x${node}_drv $nodes $char::driver"
-            lappend lines "r${node}_buf ${node}_buf $node {${node}_rb}"
-            lappend lines "c${node}_net $node 0 {${node}_c}"
+            lappend lines "r${node}_buf ${node}_buf $node $char::series_off"
+            lappend lines "c${node}_net $node 0 0"
         }
     }
-    lappend lines ".param ${out}_c=[deck::pf [lindex $char::loads 0]]"
     lappend lines "xdut [deck::connections $cell [deck::ports $netlist $name]] $name"
-    lappend lines "c${out}_load $out 0 {${out}_c}"
+    lappend lines "c${out}_load $out 0 [deck::farads [lindex $char::loads 0]]"
     lappend lines ".option $char::options" ".control"
 
-    set index 0
     foreach run $runs {
-        lappend lines {*}[deck::run $cell $corner $run r$index]
-        incr index
+        lappend lines {*}[deck::run $cell $corner $run [dict get $run id]]
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
+}
+
+proc deck::seconds {ns} {
+    return [format %.6ge-9 $ns]
+}
+
+proc deck::farads {pf} {
+    return [format %.6ge-12 $pf]
+}
+
+# Every source, resistor and capacitor of the test fixture for a run, as
+# {element parameter value}. A run sets all of them, so nothing carries over
+# from the run before.
+proc deck::fixture {cell corner run} {
+    lassign $corner corner_name process vdd temp
+    set settings {}
+    set t0 $char::edge_at
+    foreach {pin level} [dict get $run vector] {
+        set node [deck::node $pin]
+        set after $level
+        set switching [expr {[dict exists $run pin] && [dict get $run pin] eq $pin}]
+        if {$switching} {
+            set after [expr {1 - $level}]
+        }
+        set before_volts [expr {$level * $vdd}]
+        set after_volts [expr {$after * $vdd}]
+        set buffered [expr {[dict get $run drive $pin] eq "buffer"}]
+        set ramp 0.01
+        if {$switching && !$buffered} {
+            set ramp [plan::ramp [dict get $run slew]]
+        }
+        lappend settings [list v${node}_in pwl [deck::pwl $t0 $ramp $before_volts $after_volts]]
+        lappend settings [list r${node}_in resistance [format %g [expr {$buffered ? $char::series_off : $char::series_on}]]]
+        if {$pin in [dict get $cell diffusion]} {
+            lappend settings [list v${node}_drv pwl [deck::pwl $t0 [plan::ramp $char::driver_slew] $before_volts $after_volts]]
+            lappend settings [list r${node}_buf resistance [format %g [expr {$buffered ? $char::series_on : $char::series_off}]]]
+            if {!($buffered && $switching)} {
+                lappend settings [list c${node}_net capacitance 0]
+            }
+        }
+    }
+    set load [expr {[dict exists $run load] ? [dict get $run load] : [lindex $char::loads 0]}]
+    lappend settings [list c[deck::node [lindex [dict get $cell outputs] 0]]_load capacitance [deck::farads $load]]
+    return $settings
+}
+
+# PWL vector of an edge at t0 with a ramp, both in ns.
+proc deck::pwl {t0 ramp before after} {
+    set values [list 0 [format %.6g $before] [deck::seconds $t0] [format %.6g $before] \
+                    [deck::seconds [expr {$t0 + $ramp}]] [format %.6g $after]]
+    return "\[ [join $values] \]"
 }
 
 # Control lines of one run.
@@ -125,43 +168,18 @@ proc deck::run {cell corner run id} {
     lassign $corner corner_name process vdd temp
     set kind [dict get $run kind]
     set lines {}
-
-    # levels and drives
-    set settings {}
-    foreach {pin level} [dict get $run vector] {
-        set node [deck::node $pin]
-        set after $level
-        if {[dict exists $run pin] && [dict get $run pin] eq $pin} {
-            set after [expr {1 - $level}]
-        }
-        lappend settings "${node}_a=$level" "${node}_b=$after"
-        set buffered [expr {[dict get $run drive $pin] eq "buffer"}]
-        lappend settings "${node}_ri=[expr {$buffered ? $char::series_off : $char::series_on}]"
-        lappend settings "${node}_rb=[expr {$buffered ? $char::series_on : $char::series_off}]"
-        if {!$buffered || ![dict exists $run pin] || [dict get $run pin] ne $pin} {
-            lappend settings "${node}_c=0"
-        }
-    }
-    if {[dict exists $run pin]} {
-        set pin [dict get $run pin]
-        set node [deck::node $pin]
-        if {[dict get $run drive $pin] eq "ideal"} {
-            lappend settings "${node}_r=[deck::ns [plan::ramp [dict get $run slew]]]"
-        }
-    }
-    if {[dict exists $run load]} {
-        lappend settings "[deck::node [dict get $run output]]_c=[deck::pf [dict get $run load]]"
-    }
-    foreach setting $settings {
-        lappend lines "alterparam $setting"
+    foreach setting [deck::fixture $cell $corner $run] {
+        lassign $setting element parameter value
+        lappend lines "alter @$element\[$parameter\] = $value"
     }
 
     if {$kind eq "leak"} {
         lappend lines {*}[deck::leak $cell $id]
-        lappend lines "echo char_done $id"
+        lappend lines "echo char_done $id" "destroy all"
         return $lines
     }
 
+    # net capacitance of a buffered pin: searched, or read from the search
     set pin [dict get $run pin]
     set node [deck::node $pin]
     set edge [dict get $run edge]
@@ -169,13 +187,12 @@ proc deck::run {cell corner run id} {
     if {$kind eq "search"} {
         lappend lines {*}[deck::search_cap $run $vdd]
     } elseif {[dict get $run drive $pin] eq "buffer"} {
-        lappend lines "alterparam ${node}_c = \$$variable"
+        lappend lines "alter @c${node}_net\[capacitance\] = \$$variable"
     }
 
     set end [plan::window [dict get $run slew] [dict get $run load_index]]
     # Run a little past the window, so that the last find lies inside the data.
-    lappend lines "reset" "tran 1p [deck::ns [expr {$end + $char::max_step}]] 0 [deck::ns $char::max_step]"
-
+    lappend lines "tran 1p [deck::ns [expr {$end + $char::max_step}]] 0 [deck::ns $char::max_step]"
     set t0 [deck::ns $char::edge_at]
     set out [deck::node [dict get $run output]]
     set lower [expr {$char::slew_lower * $vdd}]
@@ -211,7 +228,9 @@ proc deck::run {cell corner run id} {
     if {$kind eq "search"} {
         lappend lines {*}[deck::search_keep $run $id]
     }
-    lappend lines "echo char_done $id"
+
+    # Drop the run's vectors, which would otherwise pile up over a piece.
+    lappend lines "echo char_done $id" "destroy all"
     return $lines
 }
 
@@ -236,7 +255,7 @@ proc deck::search_cap {run vdd} {
     set stem "[deck::node [dict get $run pin]]_[dict get $run edge]"
     set step [dict get $run step]
     if {$step in {fit0 fit1}} {
-        return [list "alterparam ${node}_c=[deck::pf [dict get $run cap]]"]
+        return [list "alter @c${node}_net\[capacitance\] = [deck::farads [dict get $run cap]]"]
     }
     set variable [deck::search_variable $run]
     set target [format %.6ge-9 [dict get $run slew]]
@@ -245,7 +264,7 @@ proc deck::search_cap {run vdd} {
     } else {
         set lines [list "let c = \$$variable + ($target - \$g_${variable}) / \$slope_$stem"]
     }
-    lappend lines "if c < 0" "let c = 0" "end" "set $variable = \"\$&c\"" "alterparam ${node}_c = \$$variable"
+    lappend lines "if c < 0" "let c = 0" "end" "set $variable = \"\$&c\"" "alter @c${node}_net\[capacitance\] = \$$variable"
     return $lines
 }
 
@@ -272,7 +291,7 @@ proc deck::search_keep {run id} {
 
 # Operating point: supply and input currents, output and pass node levels.
 proc deck::leak {cell id} {
-    set lines [list reset op]
+    set lines [list op]
     set names {}
     foreach source {vvpwr vvpb vvgnd vvnb} {
         lappend lines "let ${id}_$source = i($source)"

@@ -26,28 +26,21 @@ proc plan::other_edge {edge} {
     return [expr {$edge eq "rise" ? "fall" : "rise"}]
 }
 
-# Every run, in deck order: leakage, capacitance, pin energy, search, timing.
-# Pass a list of pins to plan their capacitance runs alone.
-proc plan::runs {cell {capacitance_only {}}} {
+# Every run, in plan order: leakage, capacitance, pin energy, search,
+# timing. Each run carries its id, which names its measures.
+proc plan::runs {cell} {
     set runs {}
     set inputs [dict get $cell inputs]
     set output [lindex [dict get $cell outputs] 0]
     set first_load [lindex $char::loads 0]
-    foreach pin $capacitance_only {
-        if {$pin ni $inputs} {
-            error "plan: $pin is no input of [dict get $cell name]"
-        }
-    }
 
     # leakage and levels, every vector
-    if {![llength $capacitance_only]} {
-        foreach vector [cell_logic::vectors $inputs] {
-            lappend runs [dict create kind leak vector $vector drive [plan::drives $cell leak]]
-        }
+    foreach vector [cell_logic::vectors $inputs] {
+        lappend runs [dict create kind leak vector $vector drive [plan::drives $cell leak]]
     }
 
     # capacitance, every state of the other inputs
-    foreach pin [expr {[llength $capacitance_only] ? $capacitance_only : $inputs}] {
+    foreach pin $inputs {
         set others [lsearch -all -inline -not -exact $inputs $pin]
         foreach side [cell_logic::vectors $others] {
             foreach edge {rise fall} {
@@ -57,10 +50,6 @@ proc plan::runs {cell {capacitance_only {}}} {
             }
         }
     }
-    if {[llength $capacitance_only]} {
-        return $runs
-    }
-
     # pin energy with the output quiet
     foreach pin $inputs {
         foreach side [cell_logic::quiet_states $cell $pin $output] {
@@ -109,7 +98,46 @@ proc plan::runs {cell {capacitance_only {}}} {
             }
         }
     }
-    return $runs
+
+    set numbered {}
+    set index 0
+    foreach run $runs {
+        lappend numbered [dict replace $run id r$index]
+        incr index
+    }
+    return $numbered
+}
+
+# Runs split into pieces that ngspice runs apart: the operating points, then
+# for each input its capacitance runs (PIN_cap) and every other run of it
+# (PIN). A net capacitance search stays with the timing runs that read it.
+proc plan::pieces {cell runs} {
+    set pieces [dict create leak {}]
+    foreach pin [dict get $cell inputs] {
+        dict set pieces ${pin}_cap {}
+        dict set pieces $pin {}
+    }
+    foreach run $runs {
+        switch -- [dict get $run kind] {
+            leak { set name leak }
+            cap { set name [dict get $run pin]_cap }
+            default { set name [dict get $run pin] }
+        }
+        dict lappend pieces $name $run
+    }
+    return $pieces
+}
+
+# Pieces that make capacitance PIN... runs again.
+proc plan::capacitance_pieces {cell pins} {
+    set names {}
+    foreach pin $pins {
+        if {$pin ni [dict get $cell inputs]} {
+            error "plan: $pin is no input of [dict get $cell name]"
+        }
+        lappend names ${pin}_cap
+    }
+    return $names
 }
 
 proc plan::indices {values} {
@@ -131,9 +159,36 @@ proc plan::transients {runs} {
     return $count
 }
 
-# Refuse a plan of more transients than the library's budget.
-proc plan::check_budget {total} {
-    if {$total > $char::budget} {
-        error "plan: $total transients are over the budget of $char::budget"
+# Budget class of a cell's transients: a cell with a clock is a flip-flop.
+proc plan::class {cell} {
+    return [expr {[llength [dict get $cell clocks]] ? "flipflop" : "combinational"}]
+}
+
+# Refuse a plan of more transients of either class than the library's
+# budget. Counts is {combinational N flipflop M}.
+proc plan::check_budget {counts} {
+    foreach class [dict keys $char::budget] {
+        if {![dict exists $counts $class] || ![string is integer -strict [dict get $counts $class]]} {
+            error "plan: no count of $class transients"
+        }
+        set count [dict get $counts $class]
+        set budget [dict get $char::budget $class]
+        if {$count > $budget} {
+            error "plan: $count $class transients are over the budget of $budget"
+        }
     }
+    foreach class [dict keys $counts] {
+        if {![dict exists $char::budget $class]} {
+            error "plan: no budget for $class transients"
+        }
+    }
+}
+
+# Time of a count of transients on one core at the budget's figure, s.
+proc plan::budget_time {counts} {
+    set seconds 0.0
+    dict for {class count} $counts {
+        set seconds [expr {$seconds + $count * [dict get $char::transient_time $class]}]
+    }
+    return $seconds
 }

@@ -25,6 +25,26 @@ proc results::parse {text} {
     return $values
 }
 
+# Values of every piece of a cell at a corner, from each piece's output, as
+# {piece text ...}. A name printed by two pieces fails.
+proc results::merge {outputs} {
+    set values [dict create]
+    set from [dict create]
+    foreach {piece text} $outputs {
+        if {[catch {results::parse $text} found]} {
+            error "piece $piece: $found"
+        }
+        dict for {name value} $found {
+            if {[dict exists $values $name]} {
+                error "$name printed by pieces [dict get $from $name] and $piece"
+            }
+            dict set values $name $value
+            dict set from $name $piece
+        }
+    }
+    return $values
+}
+
 # A finite decimal number, as ngspice prints one; nan and inf are not.
 proc results::is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
@@ -80,10 +100,8 @@ proc results::reduce {cell corner runs values} {
 
     # leakage and levels
     set leakage [dict create]
-    set index 0
     foreach run $runs {
-        set id r$index
-        incr index
+        set id [dict get $run id]
         if {[dict get $run kind] ne "leak"} {
             continue
         }
@@ -102,10 +120,8 @@ proc results::reduce {cell corner runs values} {
     }
     dict set figures leakage $leakage
 
-    set index 0
     foreach run $runs {
-        set id r$index
-        incr index
+        set id [dict get $run id]
         set kind [dict get $run kind]
         if {$kind eq "leak"} {
             continue

@@ -3,7 +3,13 @@ Characterisation
 
 ``make lib`` characterises every cell at the three locked corners with ``char/char.tcl``, then assembles ``build/lib/marrow__CORNER.lib``, writes the Verilog models into ``build/verilog`` and the datasheets into ``build/doc/datasheets``. ``make`` copies them over the committed views in ``lib/``, ``verilog/`` and ``doc/datasheets/``, and sign-off compares the two. The corners are read from ``signoff/marrow.limits.toml``.
 
-The characteriser simulates the netlist that ``signoff extract`` writes into ``build/extracted``, with the kit's combined device models, so that it sees exactly what the arcs check simulates. It runs one ngspice process per cell and corner, with one thread, and no more processes than ``JOBS`` (default: the number of cores). Each process steps through every run with ``alterparam`` and ``reset``, and the driver reads back only the lines that the measures print. The driver prints its planned count of transients first, then its progress.
+The characteriser simulates the netlist that ``signoff extract`` writes into ``build/extracted``, with the kit's combined device models, so that it sees exactly what the arcs check simulates. The runs of a cell at a corner are split into pieces: one piece holds the operating points of every input vector, and each input pin has a piece for its capacitance runs (``PIN_cap``) and one for all its other runs (``PIN``). A pin's net capacitance search stays in the piece of its timing runs, which read the search's result. Every piece is one ngspice process with its own deck, log and figures under ``build/char/CELL/CORNER/``, named by the piece. The pieces are started largest first, and no more run at once than ``JOBS`` or the number of cores, whichever is smaller.
+
+Each run sets every source, series resistor and load capacitor of the fixture with ``alter`` (``@V[pwl]``, ``@R[resistance]``, ``@C[capacitance]``) and never resets, because a reset parses the deck and the kit's models again. A run sets every one of them, so nothing carries over from the run before it, and each transient starts from its own operating point. After its measures a run destroys its vectors. The driver reads back only the lines that the measures print.
+
+ngspice ignores ``OMP_NUM_THREADS`` and starts two threads when ``num_threads`` is unset, and two threads a run slow every run on a busy machine many times over. The characteriser therefore writes a ``.spiceinit`` with ``set num_threads=1`` into each run's folder, and refuses to start ngspice where the start-up file that ngspice will read (``SPICE_USERINIT_DIR``'s, when that is set) does not hold it. ``tools/simulation.tcl`` does the same for the second simulations.
+
+When the last piece of a cell and corner has finished, its figures are reduced once over the logs of all its pieces, because energy and timing runs subtract the leakage of the end state, which only the operating-point piece measures. A name printed by two pieces fails. The driver prints its planned count of transients first, then each piece as it ends with its CPU time, which it reads from ``/usr/bin/time``, and last the cost of every cell and corner, which it also writes into ``build/char/cost.csv``.
 
 Tables and thresholds
 ---------------------
@@ -61,7 +67,48 @@ The largest ratios are recorded, rounded up to the next hundredth, as ``cross_ra
 Capacitance of one pin
 ----------------------
 
-``make capacitance CELL=ma_spl_mux2_1 PIN=S`` measures one pin's capacitance again at every corner, in one short ngspice process each, and rewrites the cell's fragments. The next ``make lib`` reassembles the library files from them.
+``make capacitance CELL=ma_spl_mux2_1 PIN=S`` runs the pin's ``S_cap`` piece again at every corner, in one short ngspice process each, then reduces the cell's figures again over the logs of all its pieces and rewrites its fragments. The next ``make lib`` reassembles the library files from them.
+
+Cost
+----
+
+The plan gives characterisation 20 minutes on 2 cores for the whole library: at most 7,500 combinational transients at 0.15 s and 2,000 flip-flop transients at 0.6 s on one core. A cell with a clock counts as a flip-flop. ``tests/test_char.tcl`` holds both counts for the cells in the Makefile, and the characteriser stops before any run when its plan exceeds either. Every combinational cell plans the same transients at each corner.
+
+.. list-table:: Transients and CPU time on one core, from ``make JOBS=8``, which ran ``tclsh char/char.tcl --jobs 8 ma_spl_mux2_1 ma_spl_maj3_1 ma_spl_xor3_1`` on 8 cores (``build/char/cost.csv``)
+   :header-rows: 1
+
+   * - Cell
+     - Transients a corner
+     - tt_025C_1v80 (s)
+     - ss_100C_1v60 (s)
+     - ss_n40C_1v60 (s)
+     - s a transient
+   * - ma_spl_mux2_1
+     - 432
+     - 47.5
+     - 47.0
+     - 75.4
+     - 0.131
+   * - ma_spl_maj3_1
+     - 408
+     - 65.1
+     - 61.7
+     - 63.8
+     - 0.156
+   * - ma_spl_xor3_1
+     - 648
+     - 115.9
+     - 116.8
+     - 123.0
+     - 0.183
+   * - Library
+     - 1,488
+     - 228.5
+     - 225.5
+     - 262.2
+     - 0.160
+
+The CPU time includes loading the kit's models, about 1 s a piece. ma_spl_xor3_1 takes 0.18 to 0.19 s a transient, above the plan's 0.15 s, because its extracted netlist is the largest, and ma_spl_mux2_1 0.175 s at ss_n40C_1v60, against 0.11 s at the other corners. The library averages 0.160 s, so its 4,464 transients take 716 s on one core, or about 6 minutes on 2 cores. Before the pieces, with one ngspice process per cell and corner, two threads a run and a reset before every run, ma_spl_mux2_1 alone took 653 s of CPU for its 1,296 transients with three processes on an idle 8-core machine, 2.0 transients per CPU second, against 7.6 now.
 
 Constraints
 -----------

@@ -65,7 +65,7 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - B1
      - Characterisation at 7 by 7 with one deck per arc takes about 45 minutes on 2 cores.
      - high
-     - One ngspice process per cell and corner, 5 by 5 tables, and a unit test on the planned run count. ma_spl_mux2_1 plans 432 transients a corner, 1296 in all, against 5200 for the library; ``make lib`` took 182 s with three processes here.
+     - One ngspice process per cell and corner, 5 by 5 tables, and a unit test on the planned run count. ma_spl_mux2_1 plans 432 transients a corner, 1296 in all, against 5200 for the library; ``make lib`` took 182 s with three processes here. Since then the runs are split by pin (N3) and the budget is two counts (V2).
      - ``tests/test_char.tcl`` (the budget reached passes, one past fails, and the library's plan is within it).
    * - B2
      - The ebuf capacitance fault would characterise the whole library again inside the sign-off run.
@@ -287,3 +287,28 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - medium
      - ``benches/pair/write.tcl`` writes both decks from the cell descriptions, with every side state of every pin at 5 and 20 fF, and the step capped at 5 ps. Rows ``pair_mux2_slowest_20f`` (935 ps) and ``pair_maj3_slowest_20f`` (1024 ps) hold each cell's slowest arc at 20 fF to its pair's in the kit's ss_n40C_1v60 Liberty at 50 ps. ma_spl_mux2_1 takes 908 ps there and ma_spl_maj3_1 1146 ps (B to X rising, A high, C low), which stands in ``signoff/pending``.
      - ``tests/test_pair_decks.tcl`` (the committed decks equal the generator's, and every side state, edge and load is measured and counted), and the pair rows of the sign-off run.
+   * - N1
+     - ngspice ignores ``OMP_NUM_THREADS`` and starts two OpenMP threads when ``num_threads`` is unset, so every characterisation run had two. The same 48 transients of ma_spl_xor3_1 took 15 s as 1, 2 or 4 copies at once, but 133 to 209 s as 8 copies on 8 cores, and 284 to 298 s as 2 copies held to two cores. With one thread they took 19 to 21 s in every case.
+     - high
+     - Every run that the characteriser and ``tools/simulation.tcl`` start reads a ``.spiceinit`` with ``set num_threads=1`` in its folder (``char/spiceinit.tcl``), and no run starts where the start-up file that ngspice will read lacks it. Under sign-off, ``SPICE_USERINIT_DIR`` names sign-off's own file, which sets one thread. ``tools/trip_check.tcl`` now runs through ``tools/simulation.tcl``.
+     - ``tests/test_char.tcl``: a folder without the file, a file with two threads and one with no thread count fail, and ``char/char.tcl`` with ``SPICE_USERINIT_DIR`` on a folder without the file starts no run.
+   * - N2
+     - Each characterisation run set its parameters with ``alterparam`` and reset, which parses the deck and the kit's models again: 0.45 s a run on one thread against 0.19 s with ``alter`` and no reset, for the same delays and slews.
+     - high
+     - Every run sets each source's PWL, each series resistor and each load with ``alter``, all of them in every run, so nothing carries over from the run before, and no run resets. Each run destroys its vectors after its measures.
+     - ``tests/test_char.tcl`` (every run of ma_spl_mux2_1 alters all 13 elements of its fixture, and none resets or alters a parameter). The Liberty files of the three cells from the new characteriser agree with those of commit 8611507 at every point of the three corners within 0.5 % or 0.5 ps (``tools/lib_compare.tcl``, tested in ``tests/test_lib_compare.tcl``). The largest time difference was 0.31 ps (0.27 %), the rise transition of ma_spl_xor3_1 from A at ss_n40C_1v60, 1.5 ns and 2 fF. Energies take a floor of 0.01 fJ, a tenth of ngspice's charge tolerance times VDD: 23 input-energy points of ma_spl_mux2_1 (rising S and A0 at 10 ps) moved by more than 0.5 %, each by at most 0.002 fJ on values of at most 0.35 fJ.
+   * - N3
+     - Nine runs, one per cell and corner, went to eight cores, so ma_spl_xor3_1 at ss_n40C_1v60 (648 transients, 580 s) started only when the first run ended, at 222 s.
+     - medium
+     - The runs of a cell and corner are split into pieces by pin (V4), 63 for the three cells, started largest first with at most one process a core. the characteriser then took 95 s on 8 cores (``make JOBS=8``), against 1,314 s in the CI run at 8611507.
+     - ``tests/test_char.tcl`` (the pieces by pin, and every run in exactly one piece), and the lib stage time that ``make test`` prints.
+   * - V2
+     - A flip-flop transient costs about ten times a combinational one: a stand-in of one ma_dff2_1 constraint step took 2.0 s of CPU for a 17 ns window that served four tables, against 0.16 s for an arc of ma_spl_xor3_1. A single count of transients would pass while the time fails.
+     - high
+     - The budget is two counts, 7,500 combinational transients at 0.15 s and 2,000 flip-flop transients at 0.6 s on one core, and a cell with a clock counts as a flip-flop. The characteriser prints both counts first and stops on either one past its budget. The constraint search itself comes with ma_dff2_1.
+     - ``tests/test_char.tcl`` (both budgets reached pass, one past either fails, a missing or garbled count fails, and the library's plan is within both). The search stands in ``signoff/pending`` as ``mission:case:constraint_pass``.
+   * - V4
+     - Split by pin, the energy and timing runs of pin S of ma_spl_mux2_1 subtract the leakage of the end state, which comes from operating points planned once per cell, so a piece without them stops on a missing value. Every piece would also write the same deck, log, figures and fragment, and the last would leave only its own pin's arcs.
+     - medium
+     - Each piece has its own deck and log, named by the piece. A cell's figures at a corner are reduced once, after its last piece, over the logs of all its pieces, and a name printed by two pieces fails. ``make capacitance`` runs one pin's ``PIN_cap`` piece and reduces over all the logs again.
+     - ``tests/test_char.tcl`` (merged values of two pieces, a name printed by both and an error line in one fail), and the Liberty comparison of N2.

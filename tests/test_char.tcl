@@ -3,7 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases char]
-foreach file {config corners cell plan deck results liberty} {
+foreach file {config corners cell plan deck results liberty spiceinit} {
     source [file join $root char $file.tcl]
 }
 source [file join $root benches diffusion procs.tcl]
@@ -87,22 +87,104 @@ returns "a cell's own index reaches the plan" \
     {search_slews [plan::runs $carry] C} \
     {0.13 0.25 0.45 0.85 1.5}
 
-# plan and budget
+# plan, pieces and budget
 set runs [plan::runs $mux]
 returns "mux runs" {llength $runs} 440
 returns "mux transients" {plan::transients $runs} 432
-returns "capacitance runs of one pin" {llength [plan::runs $mux S]} 8
-raises "capacitance of an output fails" {plan::runs $mux X} "*X is no input*"
+returns "runs carry their plan index as id" {lmap run [lrange $runs 0 2] {dict get $run id}} {r0 r1 r2}
+set pieces [plan::pieces $mux $runs]
+returns "pieces by pin" {dict keys $pieces} {leak A0_cap A0 A1_cap A1 S_cap S}
+returns "capacitance runs of one pin" {llength [dict get $pieces S_cap]} 8
+returns "capacitance pieces of a pin" {plan::capacitance_pieces $mux S} S_cap
+raises "capacitance of an output fails" {plan::capacitance_pieces $mux X} "*X is no input*"
+set pieced {}
+dict for {name members} $pieces {
+    lappend pieced {*}[lmap run $members {dict get $run id}]
+}
+returns "every run in exactly one piece" {lsort -dictionary $pieced} [lsort -dictionary [lmap run $runs {dict get $run id}]]
+returns "every operating point in the leak piece" {lsort -unique [lmap run [dict get $pieces leak] {dict get $run kind}]} leak
+returns "a search stays with its pin's timing runs" \
+    {lsort -unique [lmap run [dict get $pieces A1] {dict get $run kind}]} {energy search timing}
+returns "the plan's budgets" {set char::budget} {combinational 7500 flipflop 2000}
 returns "budget reached passes" {plan::check_budget $char::budget} ""
-raises "one past the budget fails" {plan::check_budget [expr {$char::budget + 1}]} "*over the budget*"
-set library 0
+raises "one combinational transient past the budget fails" \
+    {plan::check_budget [dict replace $char::budget combinational 7501]} "*7501 combinational transients are over the budget of 7500"
+raises "one flip-flop transient past the budget fails" \
+    {plan::check_budget [dict replace $char::budget flipflop 2001]} "*2001 flipflop transients are over the budget of 2000"
+raises "a count without its class fails" {plan::check_budget {combinational 10}} "*no count of flipflop*"
+raises "a garbled count fails" {plan::check_budget {combinational 1x flipflop 0}} "*no count of combinational*"
+raises "a class without a budget fails" {plan::check_budget {combinational 0 flipflop 0 analog 1}} "*no budget for analog*"
+returns "budget time of both classes" {plan::budget_time {combinational 100 flipflop 10}} 21.0
+returns "a cell without a clock is combinational" {plan::class $mux} combinational
+returns "a cell with a clock is a flip-flop" {plan::class [dict replace $mux clocks CLK]} flipflop
+set library {combinational 0 flipflop 0}
 regexp -line {^CELLS := (.*)$} [slurp [file join $root Makefile]] -> names
 foreach name $names {
-    incr library [expr {3 * [plan::transients [plan::runs [cell_logic::load $root $name]]]}]
+    set cell [cell_logic::load $root $name]
+    dict incr library [plan::class $cell] [expr {3 * [plan::transients [plan::runs $cell]]}]
 }
-report "library plan within the budget" [expr {$library > 0 && $library <= $char::budget}] "$library transients"
+report "library plan within both budgets" \
+    [expr {[dict get $library combinational] > 0 && ![catch {plan::check_budget $library}]}] $library
 set status [run [file join $root char char.tcl] --plan ma_spl_mux2_1]
-report "char.tcl prints its plan first" [expr {[lindex $status 0] == 0 && [string match "char: planned 1296 transients*" [lindex $status 1]]}] $status
+report "char.tcl prints its plan first" \
+    [expr {[lindex $status 0] == 0 && [string match "char: planned 1296 combinational and 0 flip-flop transients in 21 ngspice runs*" [lindex $status 1]]}] $status
+
+# one thread a run
+set folder [file join [pwd] build test_char spiceinit]
+file delete -force $folder
+set saved [expr {[info exists env(SPICE_USERINIT_DIR)] ? [list $env(SPICE_USERINIT_DIR)] : {}}]
+unset -nocomplain env(SPICE_USERINIT_DIR)
+raises "a folder without a start-up file fails" {spiceinit::check $folder} "*no ngspice start-up file*"
+spiceinit::write $folder
+returns "a written start-up file passes" {spiceinit::check $folder} ""
+set channel [open [file join $folder .spiceinit] w]
+puts $channel "set num_threads=2"
+close $channel
+raises "a start-up file with two threads fails" {spiceinit::check $folder} "*would take 2 threads"
+set channel [open [file join $folder .spiceinit] w]
+puts $channel "set ngbehavior=hsa"
+close $channel
+raises "a start-up file without a thread count fails" {spiceinit::check $folder} "*would take two threads"
+spiceinit::write $folder
+set env(SPICE_USERINIT_DIR) [file join $folder elsewhere]
+raises "SPICE_USERINIT_DIR without a start-up file fails" {spiceinit::check $folder} "*elsewhere/.spiceinit*"
+set status [run [file join $root char char.tcl] --jobs 1 ma_spl_mux2_1]
+report "the characteriser starts no run without one thread" \
+    [expr {[lindex $status 0] == 1 && [string match "*FAILED: no ngspice start-up file*" [lindex $status 1]]
+           && ![string match "*piece * done*" [lindex $status 1]]}] $status
+if {[llength $saved]} {
+    set env(SPICE_USERINIT_DIR) [lindex $saved 0]
+} else {
+    unset env(SPICE_USERINIT_DIR)
+}
+
+# every run sets the whole fixture with alter, and nothing resets
+set fixture {ca0_net ca1_net cx_load ra0_buf ra0_in ra1_buf ra1_in rs_in va0_drv va0_in va1_drv va1_in vs_in}
+set short {}
+set stale {}
+foreach run $runs {
+    set text [join [deck::run $mux {tt_025C_1v80 tt 1.8 25.0} $run [dict get $run id]] \n]
+    set altered [lsort -unique [lmap {whole name} [regexp -all -inline -line {^alter @(\w+)\[} $text] {set name}]]
+    if {$altered ne $fixture} {
+        lappend short "[dict get $run id] sets $altered"
+    }
+    if {[regexp -line {^(reset|alterparam)} $text]} {
+        lappend stale [dict get $run id]
+    }
+}
+report "every run sets every source, resistor and load" [expr {![llength $short]}] [lrange $short 0 2]
+report "no run resets or alters a parameter" [expr {![llength $stale]}] [lrange $stale 0 2]
+set timing [lindex $runs [lsearch -exact -index 1 [lmap run $runs {list [dict get $run id] [dict get $run kind]}] timing]]
+set lines [deck::run $mux {tt_025C_1v80 tt 1.8 25.0} [dict replace $timing pin A0 drive {A0 ideal A1 buffer S ideal} slew 0.15 vector {A0 0 A1 1 S 0}] r9]
+returns "an ideal edge ramps from 0 to vdd over its 0 to 100 % time" \
+    {lsearch -inline $lines "alter @va0_in*"} "alter @va0_in\[pwl\] = \[ 0 0 0.1e-9 0 0.35e-9 1.8 \]"
+returns "a held diffusion pin goes through buf_1" \
+    {lsearch -all -inline $lines "alter @ra1_*"} {{alter @ra1_in[resistance] = 1e+12} {alter @ra1_buf[resistance] = 0.001}}
+
+# values of a cell's pieces
+returns "pieces merge" {results::merge {A0 "r1_d = 1e-10" A1 "r2_d = 2e-10"}} {r1_d 1e-10 r2_d 2e-10}
+raises "a name printed by two pieces fails" {results::merge {A0 "r1_d = 1e-10" A1 "r1_d = 2e-10"}} "r1_d printed by pieces A0 and A1"
+raises "an error in a piece fails with its name" {results::merge {A0 "r1_d = 1e-10" S "Error: no such vector"}} "piece S: *Error*"
 
 # ngspice output
 returns "values read" {dict get [results::parse [slurp [file join $cases ngspice_good.txt]]] c_a_rise_0} 2.14585E-14
@@ -134,10 +216,8 @@ returns "slower first state kept" {dict get $figures delay A0 rise 0 0} 0.3
 # Fill the measures of every run with settled, plausible figures.
 proc synthetic {cell runs vdd} {
     set values {}
-    set index 0
     foreach run $runs {
-        set id r$index
-        incr index
+        set id [dict get $run id]
         set kind [dict get $run kind]
         if {$kind eq "leak"} {
             foreach name {vvpwr vvpb vvgnd vvnb} {

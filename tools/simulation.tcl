@@ -6,6 +6,7 @@ namespace eval simulation {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 source [file join $simulation::root char corners.tcl]
+source [file join $simulation::root char spiceinit.tcl]
 
 # check for a plain decimal number that is finite
 proc simulation::is_number {text} {
@@ -306,18 +307,13 @@ proc simulation::ngspice {folder name text} {
     puts -nonewline $channel $text
     close $channel
 
-    # run with one thread, then restore the caller's folder and setting
+    # run with one thread, from the folder's start-up file or sign-off's
+    spiceinit::write $folder
+    spiceinit::check $folder
     set here [pwd]
-    set threads [expr {[info exists ::env(OMP_NUM_THREADS)] ? [list $::env(OMP_NUM_THREADS)] : {}}]
-    set ::env(OMP_NUM_THREADS) 1
     cd $folder
     set status [catch {exec ngspice -b $name 2>@1} output options]
     cd $here
-    if {[llength $threads]} {
-        set ::env(OMP_NUM_THREADS) [lindex $threads 0]
-    } else {
-        unset ::env(OMP_NUM_THREADS)
-    }
 
     set channel [open [file join $folder [file rootname $name].log] w]
     puts $channel $output

@@ -101,20 +101,8 @@ proc trip::main {arguments} {
 
         # simulate the lone inverter in a folder of its own
         set folder [file join build trip_check]
-        file mkdir $folder
-        set deck [file join $folder lone_inverter.sp]
-        set channel [open $deck w]
-        puts -nonewline $channel [deck $devices $process $vdd $temp]
-        close $channel
-        puts "trip_check: ngspice on $deck at $corner"
-        if {[catch {exec ngspice -b $deck 2>@1} result options]} {
-            set code [dict get $options -errorcode]
-            switch -- [lindex $code 0] {
-                CHILDSTATUS { error "ngspice exited with [lindex $code 2]" }
-                CHILDKILLED { error "ngspice was killed by [lindex $code 2]" }
-                default { error "ngspice did not run: $result" }
-            }
-        }
+        puts "trip_check: ngspice on [file join $folder lone_inverter.sp] at $corner"
+        set result [simulation::ngspice $folder lone_inverter.sp [deck $devices $process $vdd $temp]]
         set lone [parse_ngspice $result]
     } message]} {
         puts stderr "trip_check: error: $message"

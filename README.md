@@ -40,7 +40,7 @@ At the datasheet's point (150 ps input transition, 6 fF), the characterised dela
 |---|---|---|---|---|
 | tt_025C_1v80 | 114 / 286 | 173 / 349 | 265 / 324 | 258 / 365 |
 | ss_100C_1v60 | 277 / 417 | 302 / 728 | 458 / 480 | 453 / 772 |
-| ss_n40C_1v60 | 535 / 443 | 307 / 832 | 751 / 526 | 481 / 872 |
+| ss_n40C_1v60 | 535 / 443 | 307 / 832 | 752 / 526 | 481 / 872 |
 
 Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 405 to 626 ps (sigma 56 ps), against the 811 ps bound of row `restore_mux2_node_rise_mismatch`. Rises are slowest cold, and slower still at fs -40 C, which the next section bounds.
 
@@ -105,7 +105,7 @@ Both fs rows miss at ss_n40C_1v60 and stand in `signoff/pending`. Until they hol
 
 ## Setting up and building
 
-You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`, with `PDK=sky130A`), OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), and these tools on your PATH: Magic, xschem, Netgen, ngspice, KLayout, Icarus Verilog, Yosys, OpenROAD, tclsh 8.6 with tcllib, GNU make, patch, and `signoff`, the sign-off command of this project. xschem needs a `~/.xschem` folder, which `.ci/run` creates.
+You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`, with `PDK=sky130A`), OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), and these tools on your PATH: Magic, xschem, Netgen, ngspice, KLayout, Icarus Verilog, Yosys, OpenROAD, tclsh 8.6 with tcllib, GNU make, patch, GNU time (`/usr/bin/time`, which the characteriser reads CPU time from), and `signoff`, the sign-off command of this project. xschem needs a `~/.xschem` folder, which `.ci/run` creates.
 
 Two commands do all the work on a fresh machine:
 
@@ -114,7 +114,7 @@ Two commands do all the work on a fresh machine:
 | `make` | builds every view from source into `build/`, characterises the cells, then copies the CDL, LEF, Liberty, Verilog and datasheets over the committed ones |
 | `make test` | runs the unit tests, rebuilds every view into `build/`, checks the devices of every netlist, characterises the cells, routes the block, runs `signoff run signoff/marrow.toml`, and compares the figures that sign-off does not simulate again with second simulations and the Liberty tables (`make crosscheck`) |
 
-`make lib` alone characterises the cells and writes the Liberty files, Verilog models and datasheets into `build/`. It starts one ngspice process per cell and corner, at most `JOBS` at a time (default: the number of cores). `make capacitance CELL=ma_spl_mux2_1 PIN=S` measures one pin's capacitance again, and the next `make lib` reassembles the Liberty files. `doc/characterisation.rst` gives the tables, thresholds and the rules for diffusion inputs.
+`make lib` alone characterises the cells and writes the Liberty files, Verilog models and datasheets into `build/`. It splits each cell's runs at each corner into pieces by pin and starts one single-threaded ngspice process per piece, largest first, at most `JOBS` at a time (default: the number of cores). `make capacitance CELL=ma_spl_mux2_1 PIN=S` measures one pin's capacitance again, and the next `make lib` reassembles the Liberty files. `doc/characterisation.rst` gives the tables, thresholds and the rules for diffusion inputs.
 
 `make test` never writes the committed views, so sign-off compares them with the rebuilt ones. After you change a schematic or a layout, run `make` and commit the views it updates.
 
@@ -153,7 +153,7 @@ Sign-off is `signoff run signoff/marrow.toml`. Its last line gives the verdict, 
 | `char/` | the characteriser, the Liberty assembler, and the Verilog, datasheet and layout picture generators |
 | `lib/`, `verilog/`, `doc/datasheets/` | generated Liberty files of the three corners, Verilog models and datasheets, committed |
 | `block/` | the routed block's netlist, constraints, flow configuration and timing report script |
-| `tools/` | the device check of every CDL netlist, the second simulations that check the restore benches' trip point, low level and edges, the datasheet's output levels and one cross-corner ratio, the recorded cross-corner ratios against the bench, and the block's row-cell stages against the Liberty tables |
+| `tools/` | the device check of every CDL netlist, the second simulations that check the restore benches' trip point, low level and edges, the datasheet's output levels and one cross-corner ratio, the recorded cross-corner ratios against the bench, the block's row-cell stages against the Liberty tables, and a point-by-point comparison of two Liberty files (`tools/lib_compare.tcl`) |
 | `benches/` | ngspice decks and scripts that sign-off runs at every corner: `restore/` (trip point, fight level, rise and fall behind nand2_1), `pair/` (each cell beside its paired hd cell, every side state of every pin behind buf_1 at 5 and 20 fF), `diffusion/` (arcs behind buf_1 against the Liberty tables), `cross/` (every arc at fs and sf against the ss corners) and the select arc behind a held input |
 | `sizing/` | the sizing sweep: the netlist of a point, its site estimate, the points tried, their results, the one-stage decks, and the table generator |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -38,7 +38,7 @@ The leaves 1 and 0 are VPWR and VGND, so a rail drives the network wherever the 
 |---|---|---|---|---|---|
 | A | input | gate input | 4.29 / 4.29 | 4.18 / 4.18 | 4.06 / 4.06 |
 | B | input | gate input | 5.13 / 5.10 | 5.05 / 5.01 | 4.96 / 4.93 |
-| C | input | diffusion input, characterised behind sky130_fd_sc_hd__buf_1 | 8.00 / 13.31 | 7.63 / 13.57 | 7.16 / 12.48 |
+| C | input | diffusion input, characterised behind sky130_fd_sc_hd__buf_1 | 7.99 / 13.30 | 7.62 / 13.56 | 7.16 / 12.48 |
 | X | output | restoring inverter | | | |
 
 The capacitance of a diffusion input is that of its selected state, which is the larger.

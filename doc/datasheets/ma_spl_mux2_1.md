@@ -34,7 +34,7 @@ The pass network is the binary decision diagram of X with the variable order S, 
 |---|---|---|---|---|---|
 | A0 | input | diffusion input, characterised behind sky130_fd_sc_hd__buf_1 | 4.47 / 7.84 | 4.15 / 7.94 | 3.80 / 7.40 |
 | A1 | input | diffusion input, characterised behind sky130_fd_sc_hd__buf_1 | 4.34 / 7.81 | 4.12 / 7.89 | 3.80 / 7.35 |
-| S | input | gate input | 3.28 / 3.28 | 3.19 / 3.19 | 3.09 / 3.09 |
+| S | input | gate input | 3.28 / 3.27 | 3.19 / 3.19 | 3.09 / 3.09 |
 | X | output | restoring inverter | | | |
 
 The capacitance of a diffusion input is that of its selected state, which is the larger.
@@ -68,10 +68,10 @@ At an input transition of 150 ps and a load of 6.00 fF, beside sky130_fd_sc_hd__
 | tt 25 C 1.80 V | S to X | 265 | 258 | 324 | 365 | 54.21 | 21.96 |
 | ss 100 C 1.60 V | A0 to X | 253 | 297 | 424 | 706 | 31.30 | 16.66 |
 | ss 100 C 1.60 V | A1 to X | 277 | 302 | 417 | 728 | 31.47 | 16.84 |
-| ss 100 C 1.60 V | S to X | 458 | 453 | 480 | 772 | 44.72 | 18.21 |
+| ss 100 C 1.60 V | S to X | 458 | 453 | 480 | 772 | 44.71 | 18.21 |
 | ss -40 C 1.60 V | A0 to X | 488 | 302 | 447 | 807 | 28.76 | 15.58 |
 | ss -40 C 1.60 V | A1 to X | 535 | 307 | 443 | 832 | 28.83 | 15.80 |
-| ss -40 C 1.60 V | S to X | 751 | 481 | 526 | 872 | 41.87 | 16.93 |
+| ss -40 C 1.60 V | S to X | 752 | 481 | 526 | 872 | 41.87 | 16.93 |
 
 ## Cross corners
 

@@ -38,7 +38,7 @@ The node !C, the complement of C's node, is the output of a local inverter on C.
 |---|---|---|---|---|---|
 | A | input | gate input | 5.18 / 5.18 | 5.09 / 5.09 | 4.95 / 4.95 |
 | B | input | gate input | 7.00 / 6.90 | 6.92 / 6.80 | 6.77 / 6.69 |
-| C | input | diffusion input, characterised behind sky130_fd_sc_hd__buf_1 | 14.25 / 22.18 | 13.75 / 22.39 | 13.03 / 21.01 |
+| C | input | diffusion input, characterised behind sky130_fd_sc_hd__buf_1 | 14.24 / 22.18 | 13.75 / 22.39 | 13.03 / 21.01 |
 | X | output | restoring inverter | | | |
 
 The capacitance of a diffusion input is that of its selected state, which is the larger.
@@ -69,12 +69,12 @@ At an input transition of 150 ps and a load of 6.00 fF, beside sky130_fd_sc_hd__
 |---|---|---|---|---|---|---|---|
 | tt 25 C 1.80 V | A to X | 263 | 437 | 515 | 449 | 102.55 | 90.32 |
 | tt 25 C 1.80 V | B to X | 324 | 339 | 569 | 406 | 128.74 | 70.80 |
-| tt 25 C 1.80 V | C to X | 275 | 255 | 584 | 259 | 129.54 | 37.87 |
+| tt 25 C 1.80 V | C to X | 275 | 255 | 584 | 259 | 129.53 | 37.87 |
 | ss 100 C 1.60 V | A to X | 517 | 756 | 805 | 877 | 83.38 | 75.90 |
-| ss 100 C 1.60 V | B to X | 603 | 575 | 894 | 781 | 104.60 | 58.22 |
+| ss 100 C 1.60 V | B to X | 603 | 575 | 894 | 781 | 104.59 | 58.22 |
 | ss 100 C 1.60 V | C to X | 517 | 412 | 917 | 520 | 104.23 | 31.15 |
 | ss -40 C 1.60 V | A to X | 886 | 805 | 851 | 1041 | 77.48 | 72.57 |
-| ss -40 C 1.60 V | B to X | 991 | 608 | 935 | 974 | 96.64 | 56.61 |
+| ss -40 C 1.60 V | B to X | 991 | 608 | 935 | 974 | 96.63 | 56.61 |
 | ss -40 C 1.60 V | C to X | 906 | 459 | 905 | 631 | 96.00 | 29.82 |
 
 ## Cross corners
