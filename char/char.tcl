@@ -232,19 +232,10 @@ proc collect {pipe} {
 
 # Check a finished piece's status and log, and give its CPU time in s.
 proc finish_piece {state status message} {
-    set text [dict get $state text]
     if {$status} {
         error "ngspice stopped: $message"
     }
-    results::parse $text
-    set count [llength [regexp -all -inline {char_done r[0-9]+} $text]]
-    if {$count != [llength [dict get $state runs]]} {
-        error "ngspice finished $count of [llength [dict get $state runs]] runs"
-    }
-    if {![regexp -line {^char_cpu ([0-9.]+) ([0-9.]+)$} $text -> user system]} {
-        error "no CPU time in the log"
-    }
-    return [expr {$user + $system}]
+    return [results::piece_cpu [dict get $state text] [llength [dict get $state runs]]]
 }
 
 fill

@@ -45,6 +45,20 @@ proc results::merge {outputs} {
     return $values
 }
 
+# Check the log of a piece of a given number of runs, and give the CPU time
+# that /usr/bin/time printed at its end, in s.
+proc results::piece_cpu {text runs} {
+    results::parse $text
+    set count [llength [regexp -all -inline {char_done r[0-9]+} $text]]
+    if {$count != $runs} {
+        error "ngspice finished $count of $runs runs"
+    }
+    if {![regexp -line {^char_cpu ([0-9]+\.[0-9]+) ([0-9]+\.[0-9]+)$} $text -> user system]} {
+        error "no CPU time in the log"
+    }
+    return [expr {$user + $system}]
+}
+
 # A finite decimal number, as ngspice prints one; nan and inf are not.
 proc results::is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]

@@ -108,7 +108,7 @@ The plan gives characterisation 20 minutes on 2 cores for the whole library: at 
      - 262.2
      - 0.160
 
-The CPU time includes loading the kit's models, about 1 s a piece. ma_spl_xor3_1 takes 0.18 to 0.19 s a transient, above the plan's 0.15 s, because its extracted netlist is the largest, and ma_spl_mux2_1 0.175 s at ss_n40C_1v60, against 0.11 s at the other corners. The library averages 0.160 s, so its 4,464 transients take 716 s on one core, or about 6 minutes on 2 cores. Before the pieces, with one ngspice process per cell and corner, two threads a run and a reset before every run, ma_spl_mux2_1 alone took 653 s of CPU for its 1,296 transients with three processes on an idle 8-core machine, 2.0 transients per CPU second, against 7.6 now.
+The CPU time includes loading the kit's models, about 1 s a piece. In another run of the same command alone, the pieces' CPU times added up to 719 s, and the shell's ``time`` gave 728 s for the whole command, the driver's own share included. ma_spl_xor3_1 takes 0.18 to 0.19 s a transient, above the plan's 0.15 s, because its extracted netlist is the largest, and ma_spl_mux2_1 0.175 s at ss_n40C_1v60, against 0.11 s at the other corners. The library averages 0.160 s, so its 4,464 transients take 716 s on one core, or about 6 minutes on 2 cores. Before the pieces, with one ngspice process per cell and corner, two threads a run and a reset before every run, ma_spl_mux2_1 alone took 653 s of CPU for its 1,296 transients with three processes on an idle 8-core machine, 2.0 transients per CPU second, against 7.6 now.
 
 Constraints
 -----------

@@ -196,6 +196,14 @@ raises "nan fails" {results::parse [slurp [file join $cases ngspice_nan.txt]]} "
 raises "value printed twice fails" {results::parse [slurp [file join $cases ngspice_twice.txt]]} "*printed twice"
 raises "missing value fails" {results::get [results::parse [slurp [file join $cases ngspice_good.txt]]] r0_qp} "*no r0_qp"
 
+# end of a piece's log
+set piece "r1_d = 1e-10\nchar_done r1\nr2_d = 2e-10\nchar_done r2\n"
+returns "CPU time of a piece" {results::piece_cpu "${piece}char_cpu 12.50 0.25" 2} 12.75
+raises "a piece that finished fewer runs fails" {results::piece_cpu "${piece}char_cpu 12.50 0.25" 3} "*finished 2 of 3 runs"
+raises "a piece without its CPU time fails" {results::piece_cpu $piece 2} "*no CPU time*"
+raises "a garbled CPU time fails" {results::piece_cpu "${piece}char_cpu 12,50 0.25" 2} "*no CPU time*"
+raises "an error line in a piece fails" {results::piece_cpu "${piece}Error: singular matrix\nchar_cpu 1.00 0.00" 2} "*Error: singular*"
+
 # settling at the window's ends, 5 % of vdd
 set edge [dict create kind timing pin A0 edge rise vector {A1 0 S 0 A0 0} output X]
 returns "4.9 % short of the rail settles" {results::settled $mux {r1_o0 0.0882 r1_o1 1.7118} r1 $edge 1.8} ""

@@ -2,7 +2,7 @@
 # Arcs behind buf_1 against the Liberty tables
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach file {config cell plan liberty} {
+foreach file {config cell plan liberty spiceinit} {
     source [file join $root char $file.tcl]
 }
 source [file join $root benches diffusion procs.tcl]
@@ -106,7 +106,10 @@ proc simulate {cases stem} {
     set channel [open $path w]
     puts -nonewline $channel [deck_text $cases]
     close $channel
-    # Run in the bench's folder, where ngspice writes its model check file.
+    # Run in the bench's folder, where ngspice writes its model check file,
+    # with one thread.
+    spiceinit::write $dir
+    spiceinit::check $dir
     set here [pwd]
     cd $dir
     set status [catch {exec ngspice -b [file tail $path] 2>@1} text]
