@@ -50,6 +50,7 @@ proc plan::runs {cell} {
             }
         }
     }
+
     # pin energy with the output quiet
     foreach pin $inputs {
         foreach side [cell_logic::quiet_states $cell $pin $output] {
@@ -128,7 +129,7 @@ proc plan::pieces {cell runs} {
     return $pieces
 }
 
-# Pieces that make capacitance PIN... runs again.
+# Pieces that measure the capacitance of the given pins again.
 proc plan::capacitance_pieces {cell pins} {
     set names {}
     foreach pin $pins {
