@@ -30,7 +30,7 @@ BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 BUILT_DATASHEETS := $(CELLS:%=build/doc/datasheets/%.md) $(CELLS:%=build/doc/datasheets/%.svg)
 CHAR_SOURCES := $(wildcard char/*.tcl) $(CELLS:%=cells/%/cell.tcl) signoff/marrow.limits.toml
 
-.PHONY: all cells extract lib capacitance views block unit devices signoff crosscheck test clean
+.PHONY: all cells extract lib capacitance views block unit devices signoff crosscheck stepcheck benchcost test clean
 
 all: cells lib views
 
@@ -133,6 +133,19 @@ crosscheck: $(BUILT_CDL) $(EXTRACTED) $(BUILT_DATASHEETS) $(BLOCK_RESULTS)/6_fin
 	tclsh tools/derate_check.tcl ma_spl_maj3_1 $(VALUES) cross_maj3_fs cross_maj3_sf
 	tclsh tools/derate_check.tcl ma_spl_xor3_1 $(VALUES) cross_xor3_fs cross_xor3_sf
 	grep '^derated ' build/block/timing.rpt
+
+# each bench with a transient again at a 1 ps step, at the row figure nearest
+# its limit in the last sign-off run
+SHORT := mux2 maj3 xor3
+STEP_BENCHES := select_behind_buf1 $(foreach short,$(SHORT),restore_$(short)_edge pair_$(short) cross_$(short) diffusion_$(short))
+BENCHES := $(STEP_BENCHES) $(SHORT:%=restore_%_level)
+
+stepcheck:
+	tclsh tools/step_check.tcl $(VALUES) $(STEP_BENCHES)
+
+# ngspice time of every bench over its corners and samples
+benchcost:
+	tclsh tools/bench_cost.tcl --jobs $(JOBS) $(BENCHES)
 
 # run one stage and print its time
 stage = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"

@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases cross]
 source [file join $root tools cross_check.tcl]
 source [file join $root tools derate_check.tcl]
+source [file join $root benches arcs.tcl]
 source [file join $root benches cross procs.tcl]
 source [file join $root tests harness.tcl]
 
@@ -34,18 +35,18 @@ raises "tt corner fails" {cross::skew_header $header tt fs} "*ss corners only*"
 raises "unknown skew fails" {cross::skew_header $header ss xs} "*unknown skew xs"
 
 # cases
-returns "load labels" {lmap load $cross::loads {cross::load_label $load}} {0p5f 6f 50f}
-returns "mux cases, every side state at three loads" {llength [cross::cases $mux $cross::loads]} 18
-returns "carry cases" {llength [cross::cases $carry $cross::loads]} 18
-returns "carry C case label" {dict get [lindex [cross::cases $carry {0.006}] 4] label} c_a_0_b_1_6f
-returns "inverter is negative" {dict get [lindex [cross::cases $inverter {0.006}] 0] sense} negative
-returns "negative rise gives a falling output" {cross::out_edge negative rise} fall
-returns "positive fall gives a falling output" {cross::out_edge positive fall} fall
+returns "load labels" {lmap load $cross::loads {arcs::load_label $load}} {0p5f 6f 50f}
+returns "mux cases, every side state at three loads" {llength [arcs::cases $mux $cross::loads]} 18
+returns "carry cases" {llength [arcs::cases $carry $cross::loads]} 18
+returns "carry C case label" {dict get [lindex [arcs::cases $carry {0.006}] 4] label} c_a_0_b_1_6f
+returns "inverter is negative" {dict get [lindex [arcs::cases $inverter {0.006}] 0] sense} negative
+returns "negative rise gives a falling output" {arcs::out_edge negative rise} fall
+returns "positive fall gives a falling output" {arcs::out_edge positive fall} fall
 
 # delays from ngspice output
-set one [cross::cases $inverter {0.006}]
+set one [arcs::cases $inverter {0.006}]
 proc delays {name} {
-    return [cross::delays [slurp [file join $::cases $name]] $::inverter $::one 1.6 0.05]
+    return [arcs::delays [slurp [file join $::cases $name]] $::inverter $::one 1.6 0.05]
 }
 returns "own delays read" {dict get [delays ngspice_good.txt] own a_6f} {rise 1.2e-10 fall 1.5e-10}
 returns "twin delays read" {dict get [delays ngspice_good.txt] twin a_6f fall} 1.1e-10

@@ -299,45 +299,132 @@ proc simulation::figures {text names} {
 # Run ngspice on a deck in a folder of its own, which also takes its
 # bsim4v5.out. The output is kept beside the deck and returned.
 proc simulation::ngspice {folder name text} {
+    return [dict get [ngspice_all $folder [dict create $name $text]] $name]
+}
+
+# Run several decks of one folder side by side, one ngspice process each, and
+# return each output by deck name. Every run is waited for before the first
+# failure is raised, so that no process outlives the bench.
+proc simulation::ngspice_all {folder decks} {
+    variable running
+    variable output
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on the PATH"
     }
+    if {![dict size $decks]} {
+        error "no deck to run"
+    }
     file mkdir $folder
-    set channel [open [file join $folder $name] w]
-    puts -nonewline $channel $text
-    close $channel
+    dict for {name text} $decks {
+        set channel [open [file join $folder $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
 
-    # run with one thread, from the folder's start-up file or sign-off's
+    # start every deck with one thread, from the folder's start-up file or sign-off's
     spiceinit::write $folder
     spiceinit::check $folder
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $name 2>@1} output options]
+    set channels {}
+    set running 0
+    dict for {name text} $decks {
+        set channel [open |[list ngspice -b $name 2>@1] r]
+        fconfigure $channel -blocking 0
+        dict set channels $name $channel
+        set output($channel) ""
+        fileevent $channel readable [list simulation::collect $channel]
+        incr running
+    }
     cd $here
+    while {$running > 0} {
+        vwait simulation::running
+    }
 
-    set channel [open [file join $folder [file rootname $name].log] w]
-    puts $channel $output
-    close $channel
-    if {$status} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS {
-                set message "ngspice exited with [lindex $code 2] on [file join $folder $name]"
-                if {[catch {check_output $output} first]} {
-                    append message " ($first)"
-                }
-                error $message
+    # keep each log, then judge every run
+    set outputs {}
+    set failures {}
+    dict for {name channel} $channels {
+        fconfigure $channel -blocking 1
+        set status [catch {close $channel} message options]
+        set text [string trimright $output($channel) "\n"]
+        unset output($channel)
+        set log [open [file join $folder [file rootname $name].log] w]
+        puts $log $text
+        close $log
+        if {$status} {
+            lappend failures [failure $folder $name $text $message $options]
+        } elseif {[catch {check_output $text} message]} {
+            lappend failures $message
+        }
+        dict set outputs $name $text
+    }
+    if {[llength $failures]} {
+        error [lindex $failures 0]
+    }
+    return $outputs
+}
+
+# Gather a running deck's output; at its end, count it as finished.
+proc simulation::collect {channel} {
+    variable running
+    variable output
+    append output($channel) [read $channel]
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        incr running -1
+    }
+}
+
+# Message of an ngspice process that did not exit cleanly.
+proc simulation::failure {folder name output message options} {
+    set code [dict get $options -errorcode]
+    switch -- [lindex $code 0] {
+        CHILDSTATUS {
+            set text "ngspice exited with [lindex $code 2] on [file join $folder $name]"
+            if {[catch {check_output $output} first]} {
+                append text " ($first)"
             }
-            CHILDKILLED {
-                error "ngspice was killed by [lindex $code 2] on [file join $folder $name]"
-            }
-            default {
-                error "cannot run ngspice: $output"
-            }
+            return $text
+        }
+        CHILDKILLED {
+            return "ngspice was killed by [lindex $code 2] on [file join $folder $name]"
+        }
+        default {
+            return "cannot run ngspice: $message"
         }
     }
-    check_output $output
-    return $output
+}
+
+# Cell of a command bench that sign-off runs as "tclsh SCRIPT CELL", with
+# each setting of keys set as a global of its lower-case name. A wrong call
+# or a missing setting stops the bench.
+proc simulation::bench_start {bench keys} {
+    if {[llength $::argv] != 1} {
+        puts stderr "usage: [file tail $::argv0] CELL (run by signoff with SIGNOFF_* set)"
+        exit 2
+    }
+    foreach key $keys {
+        if {![info exists ::env(SIGNOFF_$key)]} {
+            puts stderr "$bench: SIGNOFF_$key is not set"
+            exit 2
+        }
+        uplevel #0 [list set [string tolower $key] $::env(SIGNOFF_$key)]
+    }
+    return [lindex $::argv 0]
+}
+
+# Largest transient step of a bench: 5 ps, or sign-off's max_step parameter
+# where a run sets one (the 1 ps comparison does).
+proc simulation::max_step {} {
+    set step 5p
+    if {[info exists ::env(SIGNOFF_MAX_STEP)]} {
+        set step $::env(SIGNOFF_MAX_STEP)
+    }
+    if {![regexp {^([0-9]+\.?[0-9]*)p$} $step -> picoseconds] || $picoseconds <= 0 || $picoseconds > 5} {
+        error "the maximum step must be given in ps, above 0 and at most 5p, not '$step'"
+    }
+    return $step
 }
 
 # print the last words of a check and give its exit code

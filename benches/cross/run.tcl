@@ -6,49 +6,45 @@ foreach file {config cell} {
     source [file join $root char $file.tcl]
 }
 source [file join $root tools simulation.tcl]
+source [file join $root benches arcs.tcl]
 source [file join $root benches cross procs.tcl]
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: run.tcl CELL (run by signoff with SIGNOFF_* set)"
-    exit 2
-}
-set name [lindex $argv 0]
-foreach key {CORNER PROCESS VDD TEMP DIR HEADER NETLIST} {
-    if {![info exists env(SIGNOFF_$key)]} {
-        puts stderr "cross: SIGNOFF_$key is not set"
-        exit 2
-    }
-    set [string tolower $key] $env(SIGNOFF_$key)
-}
+set name [simulation::bench_start cross {CORNER PROCESS VDD TEMP DIR HEADER NETLIST}]
 
-# Run one deck in the bench's folder and return its delays.
-proc run_deck {stem title header} {
-    global cell twin cases netlist vdd temp dir
-    puts stderr "cross: $stem"
-    set text [cross::deck $title $cell $twin $cases $header $netlist $char::driver $vdd $temp $char::options]
-    set output [simulation::ngspice $dir $stem.sp $text]
-    return [cross::delays $output $cell $cases $vdd $char::settled]
+# Deck of every case at one set of models.
+proc deck_text {title header} {
+    global cell twin cases netlist vdd
+    return [cross::deck $title $cell $twin $cases $header $netlist $char::driver $vdd $char::options [simulation::max_step]]
 }
 
 if {[catch {
     set cell [cell_logic::load $root $name]
     set twin [dict get $cell paired]
-    set cases [cross::cases $cell $cross::loads]
-    puts stderr "cross: $name beside $twin at $corner, [llength $cases] cases a deck, 3 decks"
+    set cases [arcs::cases $cell $cross::loads]
+    puts stderr "cross: $name beside $twin at $corner, [llength $cases] cases a deck, 3 decks side by side"
 
-    # locked corner, with signoff's own header
-    set locked [run_deck locked "$name and $twin at $corner, written by benches/cross/run.tcl" $header]
-
-    # each skew, with its model files in place of the locked ones
+    # the locked corner with sign-off's own header, and each skew with its
+    # model files in place of the locked ones, side by side
+    set decks [dict create locked.sp [deck_text "$name and $twin at $corner, written by benches/cross/run.tcl" $header]]
     set header_text [char::read_text $header]
-    set twin_ratios {}
     foreach skew $cross::skews {
         set path [file join $dir header_$skew.spice]
         set channel [open $path w]
         puts -nonewline $channel [cross::skew_header $header_text $process $skew]
         close $channel
-        set skewed [run_deck $skew "$name and $twin at $skew, $temp C, written by benches/cross/run.tcl" $path]
+        dict set decks $skew.sp [deck_text "$name and $twin at $skew, $temp C, written by benches/cross/run.tcl" $path]
+    }
+    set outputs [simulation::ngspice_all $dir $decks]
+    set locked [arcs::delays [dict get $outputs locked.sp] $cell $cases $vdd $char::settled]
+    dict for {stem output} $outputs {
+        dict for {load time} [arcs::settle_times $output $cases] {
+            puts stderr "cross: [file rootname $stem] settles [format %.2f $time] ns after its edge at [arcs::load_label $load], window [format %.2f [arcs::window $load]] ns"
+        }
+    }
 
+    set twin_ratios {}
+    foreach skew $cross::skews {
+        set skewed [arcs::delays [dict get $outputs $skew.sp] $cell $cases $vdd $char::settled]
         set own [cross::ratios [dict get $locked own] [dict get $skewed own]]
         set kit [cross::ratios [dict get $locked twin] [dict get $skewed twin]]
         dict for {arc ratio} $own {

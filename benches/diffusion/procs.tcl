@@ -7,7 +7,7 @@ proc measures {text name} {
         if {[regexp -nocase {error|failed|abort|too small|singular} $line] && ![regexp -nocase {^\s*warning} $line]} {
             error "$name: [string trim $line]"
         }
-        if {[regexp {^([ce])([0-9]+)\s+=\s+(\S+)} $line -> kind index value]} {
+        if {[regexp {^([cens])([0-9]+)\s+=\s+(\S+)} $line -> kind index value]} {
             if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 error "$name: $kind$index is not a number: $value"
             }

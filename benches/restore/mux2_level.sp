@@ -15,12 +15,25 @@ xnand0 high high 0 0 vpwr vpwr a0 sky130_fd_sc_hd__nand2_1
 xfight0 a0 low low 0 0 vpwr vpwr x0 ma_spl_mux2_1
 vrestore0 xfight0.nb 0 0
 
-* The sweep stops at 2 V because ngspice does not evaluate a parameter in a .dc line.
-.dc vtrip 0 2 1m
-.meas dc trip_v find v(xtrip.n) when v(xtrip.nb)=v(xtrip.n)
-.meas dc low_a1_v find v(xfight1.n) at=0
-.meas dc low_a0_v find v(xfight0.n) at=0
-.meas dc low_v param='max(low_a1_v, low_a0_v)'
-.meas dc margin_v param='trip_v - low_v'
-.meas dc low_share param='low_v / trip_v'
+.control
+* take the fight levels and the coarse step that holds the trip point
+dc vtrip 0 2 50m
+meas dc low_a1_v find v(xfight1.n) at=0
+meas dc low_a0_v find v(xfight0.n) at=0
+meas dc coarse_trip_v find v(xtrip.n) when v(xtrip.nb)=v(xtrip.n)
+
+* The fine sweep keeps to the 1 mV grid of a sweep from 0 V, and covers the
+* coarse step that holds the crossing with 10 mV to spare each side.
+let start = floor(coarse_trip_v * 20) * 0.05 - 0.01
+let stop = start + 0.07
+dc vtrip $&start $&stop 1m
+meas dc trip_v find v(xtrip.n) when v(xtrip.nb)=v(xtrip.n)
+
+* combine the figures of both sweeps
+compose lows values dc1.low_a1_v dc1.low_a0_v
+let low_v = vecmax(lows)
+let margin_v = trip_v - low_v
+let low_share = low_v / trip_v
+print low_v margin_v low_share
+.endc
 .end

@@ -1,0 +1,3 @@
+[[spec]]
+name = "edge_rise"
+max = 3

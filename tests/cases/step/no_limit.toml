@@ -1,0 +1,3 @@
+[[spec]]
+name = "edge_rise"
+figure = "edge.rise_ps"

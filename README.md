@@ -86,7 +86,7 @@ The pair benches load X with 5 fF and with 20 fF, and switch every pin under eve
 | ma_spl_xor3_1 | ss_100C_1v60 | 974 | C to X falling, A low, B high | 826 | 1.18 |
 | ma_spl_xor3_1 | ss_n40C_1v60 | 1104 | B to X rising, A low, C high | 1000 | 1.10 |
 
-`benches/pair/write.tcl` writes both decks from the cell descriptions, and `tests/test_pair_decks.tcl` fails when a committed deck differs from its output. After you change a cell's pins or function, run `tclsh benches/pair/write.tcl` and commit the decks.
+`benches/pair/run.tcl` takes the arcs from the cell description, so a change of a cell's pins or function needs no edit of the bench. Each arc and edge is a short transient of its own, with the cell and its pair side by side behind their own buf_1 on every pin.
 
 ### Cross corners
 
@@ -115,6 +115,8 @@ Two commands do all the work on a fresh machine:
 | `make test` | runs the unit tests, rebuilds every view into `build/`, checks the devices of every netlist, characterises the cells, routes the block, runs `signoff run signoff/marrow.toml`, and compares the figures that sign-off does not simulate again with second simulations and the Liberty tables (`make crosscheck`) |
 
 `make lib` alone characterises the cells and writes the Liberty files, Verilog models and datasheets into `build/`. It splits each cell's runs at each corner into pieces by pin and starts one single-threaded ngspice process per piece, largest first, at most `JOBS` at a time (default: the number of cores). `make capacitance CELL=ma_spl_mux2_1 PIN=S` measures one pin's capacitance again, and the next `make lib` reassembles the Liberty files. `doc/characterisation.rst` gives the tables, thresholds and the rules for diffusion inputs.
+
+`make stepcheck`, after a sign-off run, runs each bench with a transient again at a 1 ps step at its row figure nearest the limit, and fails when a figure moves by more than that distance. `make benchcost` prints the ngspice time of every bench over its corners and samples. Neither is part of `make test`.
 
 `make test` never writes the committed views, so sign-off compares them with the rebuilt ones. After you change a schematic or a layout, run `make` and commit the views it updates.
 
@@ -153,8 +155,8 @@ Sign-off is `signoff run signoff/marrow.toml`. Its last line gives the verdict, 
 | `char/` | the characteriser, the Liberty assembler, and the Verilog, datasheet and layout picture generators |
 | `lib/`, `verilog/`, `doc/datasheets/` | generated Liberty files of the three corners, Verilog models and datasheets, committed |
 | `block/` | the routed block's netlist, constraints, flow configuration and timing report script |
-| `tools/` | the device check of every CDL netlist, the second simulations that check the restore benches' trip point, low level and edges, the datasheet's output levels and one cross-corner ratio, the recorded cross-corner ratios against the bench, the block's row-cell stages against the Liberty tables, and a point-by-point comparison of two Liberty files (`tools/lib_compare.tcl`) |
-| `benches/` | ngspice decks and scripts that sign-off runs at every corner: `restore/` (trip point, fight level, rise and fall behind nand2_1), `pair/` (each cell beside its paired hd cell, every side state of every pin behind buf_1 at 5 and 20 fF), `diffusion/` (arcs behind buf_1 against the Liberty tables), `cross/` (every arc at fs and sf against the ss corners) and the select arc behind a held input |
+| `tools/` | the device check of every CDL netlist, the second simulations that check the restore benches' trip point, low level and edges, the datasheet's output levels and one cross-corner ratio, the recorded cross-corner ratios against the bench, the block's row-cell stages against the Liberty tables, a point-by-point comparison of two Liberty files (`tools/lib_compare.tcl`), the benches at a 1 ps step against the sign-off run (`tools/step_check.tcl`, `make stepcheck`) and the ngspice time of each bench (`tools/bench_cost.tcl`, `make benchcost`) |
+| `benches/` | ngspice decks and scripts that sign-off runs at every corner: `restore/` (trip point, fight level, rise and fall behind nand2_1), `pair/` (each cell beside its paired hd cell, every side state of every pin behind buf_1 at 5 and 20 fF), `diffusion/` (arcs behind buf_1 against the Liberty tables), `cross/` (every arc at fs and sf against the ss corners), the select arc behind a held input, and `arcs.tcl`, the short-transient deck of a cell beside its twin that `pair/` and `cross/` share |
 | `sizing/` | the sizing sweep: the netlist of a point, its site estimate, the points tried, their results, the one-stage decks, and the table generator |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the characterisation rules, the recorded sizing and the datasheets |
