@@ -68,7 +68,7 @@ proc arcs::window {load} {
     return [lindex $times end]
 }
 
-# PWL vector of a source that holds a level, or edges at t0 over a ramp (ns).
+# PWL vector of a source that holds a level, or edges at edge_at over a ramp (ns).
 proc arcs::pwl {vdd level {edge ""} {ramp 0}} {
     variable edge_at
     if {$edge eq ""} {

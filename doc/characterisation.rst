@@ -58,11 +58,169 @@ Cross corners
 
 The locked corners hold no process skew, and a pass-transistor rise is slower at fs than at ss because a narrow nfet_01v8_lvt near threshold carries less current there while the stronger pMOS raises the trip point. ``benches/cross/run.tcl`` therefore runs at both ss corners as a command bench of the sign-off run. For each cell it writes three decks from ``$SIGNOFF_NETLIST``. The first includes sign-off's header as it is, and the other two a copy of it with the fs or sf model files in place of the ss ones, at the same temperature and supply. The bench stops unless each of the three process files appears exactly once in the header, because sign-off replaces a deck's own model lines with the corner's, and a deck left that way reads 1.
 
-Each deck holds every arc and side state of the characteriser's list at 0.5, 6 and 50 fF, both edges, for the cell and its paired kit cell side by side. Gate inputs switch with an ideal 150 ps ramp, and diffusion inputs, switching or static, are driven through sky130_fd_sc_hd__buf_1 as in the tables. The bench prints the ratio of every arc at the skew to the same arc at the locked corner, the largest ratio of each skew, and on its log the arc that sets it. It also prints the kit cell's slowest arc at each skew over its slowest arc at ss, the larger of the two, and rows ``cross_mux2_twin``, ``cross_maj3_twin`` and ``cross_xor3_twin`` hold that to at most 0.99. The kit cells run at most 0.986 times there, and a deck left on the ss models reads exactly 1, so it cannot pass (fault ``cross_deck_on_locked_models``).
-
-A cell takes 3 transients at each ss corner, 18 in all for the three cells, each of 10.5 ns with a 20 ps step. One deck holds 36 cells and their drivers and runs in 20 to 40 s on one core. A deck of ma_spl_xor3_1 holds 72, because each of its pins has four side states.
+The three decks run at once, one ngspice process each. Each holds every arc and side state of the characteriser's list at 0.5, 6 and 50 fF, for the cell and its paired kit cell in the same deck, and runs each arc's rising and falling input edge as a transient of its own (``benches/arcs.tcl``, which the pair bench shares). Gate inputs switch with an ideal 150 ps ramp, and diffusion inputs, switching or static, are driven through sky130_fd_sc_hd__buf_1 as in the tables. The bench prints the ratio of every arc at the skew to the same arc at the locked corner, the largest ratio of each skew, and on its log the arc that sets it. It also prints the kit cell's slowest arc at each skew over its slowest arc at ss, the larger of the two, and rows ``cross_mux2_twin``, ``cross_maj3_twin`` and ``cross_xor3_twin`` hold that to at most 0.99. The kit cells run at most 0.986 times there, and a deck left on the ss models reads exactly 1, so it cannot pass (fault ``cross_deck_on_locked_models``).
 
 The largest ratios are recorded, rounded up to the next hundredth, as ``cross_ratio`` in the cell's ``cell.tcl``, and ``tools/derate_check.tcl`` in ``make crosscheck`` fails when a record differs from the sign-off run's figure. Where a ratio exceeds 1, the Liberty file of that corner carries it in a comment on the cell as a late derate, the datasheet gives it, and ``block/timing.tcl`` applies it to every instance of the cell with ``set_timing_derate -late -cell_delay`` and reports the slack again. ``tools/cross_check.tcl`` simulates the carry arc of ma_spl_maj3_1 (C to X rising with A high and B low, 6 fF, fs at -40 C) again in a deck of its own, with the model section copied from the kit's ``sky130.lib.spice``, and requires the same ratio within 1 %.
+
+Benches
+-------
+
+Every transient of a bench has a maximum step of 5 ps. Without one, ngspice steps at the print step, so ``.tran 1p 12n`` takes 12,000 steps. The deck benches declare ``.param max_step=5p`` and use it in their ``tran`` lines, and the command benches take it from ``simulation::max_step`` in ``tools/simulation.tcl``. Sign-off's ``--at max_step=1p`` sets a smaller step for the comparison below, and a command bench refuses any step above 5 ps.
+
+A bench that times many arcs runs each arc and input edge as a short transient of its own, from its own operating point, with the sources and loads set by ``alter`` as the characteriser sets them. No transient depends on the window before it. The pair and cross benches write their decks with ``benches/arcs.tcl``, which puts the cell and its kit twin in one deck, each input behind its own buf_1 or ideal ramp. The window after each edge is interpolated by load: 1.7 ns at 0.5 fF, 2.0 ns at 6 fF and 4.2 ns at 50 fF, which is 1.5 times the latest that any output came within 5 % of its rail in these benches (1.13, 1.32 and 2.81 ns). A run fails when an output has not settled by the end of its window. The diffusion bench runs its net capacitance searches in ngspice's control language and its timing runs after them, in one process a corner.
+
+The restore edge decks keep one cell a pass path, with both input edges as two transients from their operating points, because a mismatch sample draws each instance apart. One cell for all paths gives the other paths other draws, and turned the mismatch row of ma_spl_maj3_1 from 756 to 930 ps in sample 15. The earlier decks timed the second edge 5 ns after the first, before every inner node had settled, so ma_spl_xor3_1's fall at ss_100C_1v60 read 840.2 ps there and reads 847.8 ps from its operating point. These decks no longer carry the kit twin, which no row read, and the pair bench compares every arc with the twin at every corner. The level decks sweep the forced pass node from 0 to 2 V in 50 mV steps for the fight levels and a first trip point, then at 1 mV over that step and 10 mV either side. The fine points lie on the 1 mV grid of the full sweep, so the trip point is the same to 7 digits.
+
+``make stepcheck`` runs each bench with a transient again at a 1 ps step, at the corner and sample of its row figure nearest the limit in the last sign-off run, and fails when any row figure of the bench there moves by more than its distance to its limit (``tools/step_check.tcl``).
+
+.. list-table:: Row figure nearest its limit in each bench, at 5 ps in the CI sign-off run of commit 81e91a2 and at 1 ps in ``make stepcheck`` on the same tree
+   :header-rows: 1
+
+   * - Bench
+     - Row
+     - Where
+     - 5 ps
+     - 1 ps
+     - Move
+     - Distance to the limit
+   * - select_behind_buf1
+     - select_arc_behind_buf1
+     - ss_n40C_1v60
+     - 11.5232
+     - 11.5191
+     - 0.0041
+     - -6.52
+   * - restore_mux2_edge
+     - restore_mux2_node_rise_mismatch
+     - ss_n40C_1v60 sample 27
+     - 626.251
+     - 626.324
+     - 0.0736
+     - 185
+   * - pair_mux2
+     - pair_mux2_worst
+     - ss_n40C_1v60
+     - 0.996065
+     - 0.996116
+     - 5.1e-05
+     - 0.00394
+   * - cross_mux2
+     - cross_mux2_twin
+     - ss_n40C_1v60
+     - 0.981
+     - 0.981
+     - 0
+     - 0.009
+   * - diffusion_mux2
+     - diffusion_mux2_arcs
+     - tt_025C_1v80
+     - 0.9635
+     - 0.9614
+     - 0.0021
+     - 0.0365
+   * - restore_maj3_edge
+     - restore_maj3_node_rise_mismatch
+     - ss_n40C_1v60 sample 15
+     - 756.034
+     - 756.045
+     - 0.0112
+     - 137
+   * - pair_maj3
+     - pair_maj3_worst_20f
+     - tt_025C_1v80
+     - 1.01884
+     - 1.01886
+     - 2e-05
+     - -0.0188
+   * - cross_maj3
+     - cross_maj3_twin
+     - ss_n40C_1v60
+     - 0.9856
+     - 0.9856
+     - 0
+     - 0.0044
+   * - diffusion_maj3
+     - diffusion_maj3_arcs
+     - ss_100C_1v60
+     - 0.4538
+     - 0.451
+     - 0.0028
+     - 0.546
+   * - restore_xor3_edge
+     - restore_xor3_node_rise_mismatch
+     - ss_n40C_1v60 sample 15
+     - 981.173
+     - 981.252
+     - 0.079
+     - -0.173
+   * - pair_xor3
+     - pair_xor3_slowest_20f
+     - ss_n40C_1v60
+     - 1105.13
+     - 1105.05
+     - 0.08
+     - 7.87
+   * - cross_xor3
+     - cross_xor3_fs
+     - ss_100C_1v60
+     - 1.0413
+     - 1.0412
+     - 0.0001
+     - -0.0413
+   * - diffusion_xor3
+     - diffusion_xor3_arcs
+     - tt_025C_1v80
+     - 1.302
+     - 1.305
+     - 0.003
+     - -0.302
+
+A negative distance is a row that misses at both steps. Every other row figure of each bench at the same place moved less than its own distance too, and the largest move of a delay was 0.08 ps. Sample 15 of ma_spl_xor3_1's cold rise reads 981.17 ps at 5 ps and 981.25 ps at 1 ps, past the 981 ps row at both, where a 20 ps step read 979.51 ps and passed it (V5).
+
+Cost of the benches
+~~~~~~~~~~~~~~~~~~~
+
+The plan gives a cell's benches 2 minutes of ngspice time over every corner and sample. ``make benchcost`` runs every bench through ``signoff sim`` and adds up the CPU time of each ngspice process, which it reads from GNU time (``tools/bench_cost.tcl``).
+
+.. list-table:: ngspice CPU time over every corner and sample, s, before (commit 36044b6) and after (commit 81e91a2), each from ``tclsh tools/bench_cost.tcl --jobs 4`` held to six cores
+   :header-rows: 1
+
+   * - Bench
+     - ma_spl_mux2_1
+     - ma_spl_maj3_1
+     - ma_spl_xor3_1
+   * - restore level
+     - 37, 8
+     - 211, 17
+     - 524, 36
+   * - restore edge
+     - 157, 24
+     - 393, 42
+     - 1278, 87
+   * - pair
+     - 141, 25
+     - 188, 31
+     - 514, 75
+   * - diffusion
+     - 40, 27
+     - 37, 27
+     - 67, 49
+   * - cross
+     - 239, 83
+     - 264, 92
+     - 1109, 225
+   * - select arc behind a held input
+     - 12, 3
+     - 
+     - 
+   * - Cell
+     - 627, 169
+     - 1092, 210
+     - 3492, 472
+
+Each entry gives the time before and after. The benches of the three cells took 5,211 s before and 851 s after. The first measurement of the old benches, on a busier machine, gave 4,984 s, with single benches up to 1.7 times apart between the two runs, so read the table to about 20 %. As a second measure, cross_xor3's six decks run again one at a time under Python's ``resource.getrusage`` took 189.7 s, against the 225.1 s that the shim read with the decks side by side.
+
+No cell reaches 2 minutes, and the cross bench sets the time of each: it runs every arc and side state at three loads beside the kit twin, under three model sets at two corners, which is 432 transients of ma_spl_xor3_1 and its twin at about 0.5 s each. Without it ma_spl_mux2_1 takes 86 s and ma_spl_maj3_1 118 s. ma_spl_xor3_1 still takes 247 s, led by its restore edge bench (33 runs of four cells, one a pass path) and its pair bench (24 arcs of two cells at each corner).
 
 Capacitance of one pin
 ----------------------

@@ -285,8 +285,8 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - P1
      - The pair decks switched each pin under one side state only. They missed maj3_1's slowest arc (C to X falling with A low and B high), so ma_spl_maj3_1 read 1.26 times its pair at ss_n40C_1v60 instead of 1.21, and the mux deck missed its own slowest arc at fs (S to X with A0 high and A1 low).
      - medium
-     - ``benches/pair/write.tcl`` writes both decks from the cell descriptions, with every side state of every pin at 5 and 20 fF, and the step capped at 5 ps. Rows ``pair_mux2_slowest_20f`` (935 ps) and ``pair_maj3_slowest_20f`` (1024 ps) hold each cell's slowest arc at 20 fF to its pair's in the kit's ss_n40C_1v60 Liberty at 50 ps. ma_spl_mux2_1 takes 908 ps there and ma_spl_maj3_1 1146 ps (B to X rising, A high, C low), which stands in ``signoff/pending``.
-     - ``tests/test_pair_decks.tcl`` (the committed decks equal the generator's, and every side state, edge and load is measured and counted), and the pair rows of the sign-off run.
+     - The pair bench takes every side state of every pin from the cell description, at 5 and 20 fF, now as one short transient an arc and edge (N4). Rows ``pair_mux2_slowest_20f`` (935 ps) and ``pair_maj3_slowest_20f`` (1024 ps) hold each cell's slowest arc at 20 fF to its pair's in the kit's ss_n40C_1v60 Liberty at 50 ps. ma_spl_mux2_1 takes 908 ps there and ma_spl_maj3_1 1146 ps (B to X rising, A high, C low), which stands in ``signoff/pending``.
+     - ``tests/test_arcs.tcl`` (every case and edge is a transient that sets every input and both loads, and the slowest arc at each load is taken over every arc), and the pair rows of the sign-off run.
    * - N1
      - ngspice ignores ``OMP_NUM_THREADS`` and starts two OpenMP threads when ``num_threads`` is unset, so every characterisation run had two. The same 48 transients of ma_spl_xor3_1 took 15 s as 1, 2 or 4 copies at once, but 133 to 209 s as 8 copies on 8 cores, and 284 to 298 s as 2 copies held to two cores. With one thread they took 19 to 21 s in every case.
      - high
@@ -300,8 +300,23 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - N3
      - Nine runs, one per cell and corner, went to eight cores, so ma_spl_xor3_1 at ss_n40C_1v60 (648 transients, 580 s) started only when the first run ended, at 222 s.
      - medium
-     - The runs of a cell and corner are split into pieces by pin (V4), 63 for the three cells, started largest first with at most one process a core. the characteriser then took 95 s on 8 cores (``make JOBS=8``), against 1,314 s in the CI run at 8611507.
+     - The runs of a cell and corner are split into pieces by pin (V4), 63 for the three cells, started largest first with at most one process a core. The characteriser then took 95 s on 8 cores (``make JOBS=8``), against 1,314 s in the CI run at 8611507.
      - ``tests/test_char.tcl`` (the pieces by pin, and every run in exactly one piece), and the lib stage time that ``make test`` prints.
+   * - N4
+     - A bench deck with ``.tran 1p 12n`` and no maximum step steps at the print step, 12,000 steps: the restore edge bench of ma_spl_xor3_1 took 25.3 s a run at ss_n40C_1v60 that way and 3.9 s with ``.tran 10p 12n 0 20p``, its four figures within 2.1 ps. The sign-off run of a clean clone at 8611507 spent about 5,800 s of ngspice on the project's benches, 2,126 s of it on the 33 runs of that bench.
+     - high
+     - Every bench transient has a maximum step of 5 ps (V5). Benches that time many arcs run each arc and edge as a short transient from its operating point, set by ``alter`` (``benches/arcs.tcl`` for the pair and cross benches, the diffusion bench in one process a corner), and the level decks sweep coarsely before their 1 mV sweep. The benches of the three cells took 5,211 s of ngspice before and 851 s after (``make benchcost``, ``doc/characterisation.rst``). The sign-off stage of CI at commit 81e91a2 took 138 s on 8 cores and 634 s held to two.
+     - ``tests/test_arcs.tcl`` (one transient a case and edge, every input and load set by ``alter``, no reset, a 5 ps step, decks side by side), ``tests/test_bench_cost.tcl``, and the spec rows of the sign-off run.
+   * - V3
+     - ma_spl_xor3_1's benches alone exceeded the bench budget: one cross_xor3 deck (36 cases beside the kit twin) took 130 to 135 s of CPU and about 1.4 GB, and its three decks ran one after another at each corner.
+     - medium
+     - A cell's benches get 2 minutes of ngspice time over every corner and sample. The cross decks run side by side, each arc as a short transient (N4). The benches of ma_spl_mux2_1, ma_spl_maj3_1 and ma_spl_xor3_1 now take 169, 210 and 472 s, so none reaches the 2 minutes. The cross bench sets each cell's time (83, 92 and 225 s), because it runs every arc and side state at three loads beside the twin under three model sets at two corners. CI at commit 81e91a2 took 411 s on 8 cores and 1,200 s held to two, against the 15 and 40 minutes of the plan.
+     - ``make benchcost`` and the cost table of ``doc/characterisation.rst``, and the stage times that ``make test`` prints.
+   * - V5
+     - A 20 ps step passes a mismatch sample that fails: restore_xor3_edge sample 15 read 981.24 ps at 1 ps, 981.17 ps at 5 ps and 979.51 ps at 20 ps against the 981 ps row, and sample 27 read 986.08, 985.99 and 983.54 ps. At the locked corners the 20 ps deck moved every figure by 2.3 ps or less, so a comparison within 0.5 % or 1 ps at one corner would pass.
+     - medium
+     - Bench transients step at most 5 ps, and each bench with a transient is compared once with its 1 ps run at the corner and sample of its row figure nearest the limit, failing when a figure moves by more than that row's distance to its limit. No figure moved past its distance. Sample 15 reads 981.17 ps at 5 ps and 981.25 ps at 1 ps, so it fails at both, and the largest move of a delay was 0.08 ps.
+     - ``make stepcheck`` (``tools/step_check.tcl``, tested in ``tests/test_step_check.tcl`` with moves just inside and just past a distance, in both senses, and a missing or garbled value), and its table in ``doc/characterisation.rst``.
    * - V2
      - A flip-flop transient costs about ten times a combinational one: a stand-in of one ma_dff2_1 constraint step took 2.0 s of CPU for a 17 ns window that served four tables, against 0.16 s for an arc of ma_spl_xor3_1. A single count of transients would pass while the time fails.
      - high

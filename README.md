@@ -26,13 +26,13 @@ The other cells, the adder slice and the studies are listed in `signoff/pending`
 
 ### ma_spl_mux2_1 at the locked corners
 
-These figures come from `make test` on the extracted cell (`spec/values.csv` of the sign-off run). The trip point and low level are at the corner's own VDD, and the margin is the least of 1.60, 1.80 and 1.95 V. The rise and fall are A1 to X with A1 driven by nand2_1 and 5 fF on X, beside sky130_fd_sc_hd__mux2_1 driven the same way in the same deck. The last column divides the cell's slowest arc by mux2_1's, both taken over every side state of every pin with each pin behind buf_1 and 5 fF on X (`signoff sim signoff/marrow.toml pair_mux2` at each corner).
+These figures come from `make test` on the extracted cell (`spec/values.csv` of the sign-off run). The trip point and low level are at the corner's own VDD, and the margin is the least of 1.60, 1.80 and 1.95 V. The rise and fall are A1 to X with A1 driven by nand2_1 and 5 fF on X, each edge from its own operating point. The last column divides the cell's slowest arc by mux2_1's, both taken over every side state of every pin with each pin behind buf_1 and 5 fF on X, in one deck a corner (bench `pair_mux2`).
 
-| corner | trip point (V) | low level (V) | least margin (V) | rise / fall (ps) | mux2_1 rise / fall (ps) | slowest arc over mux2_1's |
-|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.681 | 0.087 | 0.575 | 114 / 230 | 155 / 285 | 0.78 |
-| ss_100C_1v60 | 0.655 | 0.091 | 0.564 | 266 / 376 | 259 / 501 | 0.71 |
-| ss_n40C_1v60 | 0.649 | 0.043 | 0.605 | 512 / 373 | 268 / 563 | 0.996 |
+| corner | trip point (V) | low level (V) | least margin (V) | rise / fall (ps) | slowest arc over mux2_1's |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.681 | 0.087 | 0.575 | 114 / 229 | 0.78 |
+| ss_100C_1v60 | 0.655 | 0.091 | 0.564 | 266 / 376 | 0.71 |
+| ss_n40C_1v60 | 0.649 | 0.043 | 0.605 | 512 / 373 | 0.996 |
 
 At the datasheet's point (150 ps input transition, 6 fF), the characterised delays compare with mux2_1's in the kit's Liberty as follows (`make lib`, `doc/datasheets/ma_spl_mux2_1.md`). Diffusion inputs are driven by buf_1, and their transition is the pin's own.
 
@@ -42,49 +42,49 @@ At the datasheet's point (150 ps input transition, 6 fF), the characterised dela
 | ss_100C_1v60 | 277 / 417 | 302 / 728 | 458 / 480 | 453 / 772 |
 | ss_n40C_1v60 | 535 / 443 | 307 / 832 | 752 / 526 | 481 / 872 |
 
-Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 405 to 626 ps (sigma 56 ps), against the 811 ps bound of row `restore_mux2_node_rise_mismatch`. Rises are slowest cold, and slower still at fs -40 C, which the next section bounds.
+Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 405 to 626 ps (sigma 55 ps), against the 811 ps bound of row `restore_mux2_node_rise_mismatch`. Rises are slowest cold, and slower still at fs -40 C, which the next section bounds.
 
 ### ma_spl_maj3_1 at the locked corners
 
-These figures come from the same run. The rise and fall are C to X with C driven by nand2_1 and 5 fF on X, the slower of the two pass paths (A high and B low, then A low and B high), beside sky130_fd_sc_hd__maj3_1 driven the same way in the same deck. The last two columns compare the slowest arc of each cell over every side state of every pin, each pin behind buf_1 and 5 fF on X (`signoff sim signoff/marrow.toml pair_maj3` at each corner).
+These figures come from the same run. The rise and fall are C to X with C driven by nand2_1 and 5 fF on X, the slower of the two pass paths (A high and B low, then A low and B high). The last two columns compare the slowest arc of each cell over every side state of every pin, each pin behind buf_1 and 5 fF on X (bench `pair_maj3`).
 
-| corner | trip point (V) | low level (V) | least margin (V) | rise / fall (ps) | maj3_1 rise / fall (ps) | slowest arc (ps) | over maj3_1's |
-|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.641 | 0.101 | 0.526 | 107 / 355 | 180 / 399 | 414 | 1.06 |
-| ss_100C_1v60 | 0.616 | 0.106 | 0.510 | 303 / 584 | 302 / 692 | 654 | 0.96 |
-| ss_n40C_1v60 | 0.620 | 0.050 | 0.570 | 631 / 565 | 306 / 791 | 980 | 1.26 |
+| corner | trip point (V) | low level (V) | least margin (V) | rise / fall (ps) | slowest arc (ps) | over maj3_1's |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.641 | 0.101 | 0.526 | 107 / 355 | 417 | 1.07 |
+| ss_100C_1v60 | 0.616 | 0.106 | 0.510 | 303 / 584 | 661 | 0.97 |
+| ss_n40C_1v60 | 0.620 | 0.050 | 0.570 | 631 / 565 | 980 | 1.26 |
 
 Over 30 mismatch samples at ss_n40C_1v60 the C rise spreads from 531 to 756 ps (sigma 58 ps), against the 893 ps bound of row `restore_maj3_node_rise_mismatch`. Behind buf_1, B to X rising at ss_n40C_1v60 exceeds 893 ps, maj3_1's slowest arc in the kit's Liberty, and stands in `signoff/pending` (review row M3). In the Liberty files at 50 ps and 5 fF the slowest arcs are 416, 646 and 868 ps at the three corners (B to X), against maj3_1's 364, 790 and 893 ps.
 
 ### ma_spl_xor3_1 at the locked corners
 
-These figures come from the same run. The rise and fall are C to X with C driven by nand2_1 and 5 fF on X, the slowest of the four pass paths: A and B both high or both low, where N follows C, and one high, where N follows CB. sky130_fd_sc_hd__xor3_1 is driven the same way in the same deck. The last two columns compare the slowest arc of each cell over every side state of every pin, each pin behind buf_1 and 5 fF on X (`signoff sim signoff/marrow.toml pair_xor3` at each corner).
+These figures come from the same run. The rise and fall are C to X with C driven by nand2_1 and 5 fF on X, the slowest of the four pass paths: A and B both high or both low, where N follows C, and one high, where N follows CB. The last two columns compare the slowest arc of each cell over every side state of every pin, each pin behind buf_1 and 5 fF on X (bench `pair_xor3`).
 
-| corner | trip point (V) | low level (V) | least margin (V) | rise / fall (ps) | xor3_1 rise / fall (ps) | slowest arc (ps) | over xor3_1's |
-|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.606 | 0.108 | 0.491 | 218 / 508 | 207 / 220 | 524 | 1.27 |
-| ss_100C_1v60 | 0.576 | 0.114 | 0.459 | 472 / 840 | 333 / 370 | 863 | 1.24 |
-| ss_n40C_1v60 | 0.595 | 0.054 | 0.541 | 805 / 847 | 382 / 498 | 941 | 1.06 |
+| corner | trip point (V) | low level (V) | least margin (V) | rise / fall (ps) | slowest arc (ps) | over xor3_1's |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.606 | 0.108 | 0.491 | 218 / 511 | 527 | 1.28 |
+| ss_100C_1v60 | 0.576 | 0.114 | 0.459 | 472 / 848 | 864 | 1.24 |
+| ss_n40C_1v60 | 0.595 | 0.054 | 0.541 | 805 / 852 | 942 | 1.06 |
 
-Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 772 to 986 ps (sigma 55 ps), and two samples exceed the 981 ps bound of row `restore_xor3_node_rise_mismatch`, which stands in `signoff/pending` (review rows S4 and S5). The slowest rise follows CB, which the C inverter raises before N climbs through two pass devices. In the Liberty files at 50 ps and 5 fF, xor3_1's slowest arcs are 405, 820 and 981 ps (A to X falling).
+Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 772 to 986 ps (sigma 54 ps), and two samples exceed the 981 ps bound of row `restore_xor3_node_rise_mismatch`, which stands in `signoff/pending` (review rows S4 and S5). The slowest rise follows CB, which the C inverter raises before N climbs through two pass devices. In the Liberty files at 50 ps and 5 fF, xor3_1's slowest arcs are 405, 820 and 981 ps (A to X falling).
 
 With ma_spl_maj3_1 this cell forms a full adder of 32 devices (47 drawn) on 73.82 um2, against 28 devices and 20.02 um2 for sky130_fd_sc_hd__fa_1 and 22 devices in "A New Low-Power Circuit Technology based on Pass-Transistor Logic" (section 3.1).
 
 ### Beside the paired hd cells at 20 fF
 
-The pair benches load X with 5 fF and with 20 fF, and switch every pin under every side state that makes X follow it. Rows `pair_mux2_slowest_20f`, `pair_maj3_slowest_20f` and `pair_xor3_slowest_20f` hold the slowest arc at 20 fF to the paired cell's slowest arc in the kit's ss_n40C_1v60 Liberty at 50 ps and 20 fF, which is 935 ps for mux2_1 (S to X falling), 1024 ps for maj3_1 (B to X falling) and 1113 ps for xor3_1 (A to X falling). ma_spl_maj3_1 misses it at ss_n40C_1v60 and stands in `signoff/pending`. These figures come from `signoff sim` of each bench at each corner. In the same decks mux2_1's slowest arc is S to X falling with A0 high and A1 low, and maj3_1's is C to X falling with A low and B high, at every corner and load.
+The pair benches load X with 5 fF and with 20 fF, and switch every pin under every side state that makes X follow it. Rows `pair_mux2_slowest_20f`, `pair_maj3_slowest_20f` and `pair_xor3_slowest_20f` hold the slowest arc at 20 fF to the paired cell's slowest arc in the kit's ss_n40C_1v60 Liberty at 50 ps and 20 fF, which is 935 ps for mux2_1 (S to X falling), 1024 ps for maj3_1 (B to X falling) and 1113 ps for xor3_1 (A to X falling). ma_spl_maj3_1 misses it at ss_n40C_1v60 and stands in `signoff/pending`. These figures come from the sign-off run of `make test`. In the same decks mux2_1's slowest arc is S to X falling with A0 high and A1 low, and maj3_1's is C to X falling with A low and B high, at every corner and load.
 
 | cell | corner | slowest arc at 20 fF (ps) | arc | paired cell (ps) | ratio |
 |---|---|---|---|---|---|
 | ma_spl_mux2_1 | tt_025C_1v80 | 334 | S to X rising, A0 high, A1 low | 426 | 0.78 |
 | ma_spl_mux2_1 | ss_100C_1v60 | 576 | S to X rising, A0 high, A1 low | 729 | 0.79 |
 | ma_spl_mux2_1 | ss_n40C_1v60 | 908 | S to X rising, A0 high, A1 low | 793 | 1.15 |
-| ma_spl_maj3_1 | tt_025C_1v80 | 481 | B to X falling, A high, C low | 476 | 1.01 |
-| ma_spl_maj3_1 | ss_100C_1v60 | 753 | B to X falling, A high, C low | 809 | 0.93 |
+| ma_spl_maj3_1 | tt_025C_1v80 | 485 | B to X falling, A high, C low | 476 | 1.02 |
+| ma_spl_maj3_1 | ss_100C_1v60 | 761 | B to X falling, A high, C low | 809 | 0.94 |
 | ma_spl_maj3_1 | ss_n40C_1v60 | 1146 | B to X rising, A high, C low | 896 | 1.28 |
-| ma_spl_xor3_1 | tt_025C_1v80 | 599 | B to X falling, A high, C high | 500 | 1.20 |
-| ma_spl_xor3_1 | ss_100C_1v60 | 974 | C to X falling, A low, B high | 826 | 1.18 |
-| ma_spl_xor3_1 | ss_n40C_1v60 | 1104 | B to X rising, A low, C high | 1000 | 1.10 |
+| ma_spl_xor3_1 | tt_025C_1v80 | 602 | B to X falling, A high, C high | 500 | 1.20 |
+| ma_spl_xor3_1 | ss_100C_1v60 | 975 | B to X falling, A high, C high | 825 | 1.18 |
+| ma_spl_xor3_1 | ss_n40C_1v60 | 1105 | B to X rising, A low, C high | 1000 | 1.11 |
 
 `benches/pair/run.tcl` takes the arcs from the cell description, so a change of a cell's pins or function needs no edit of the bench. Each arc and edge is a short transient of its own, with the cell and its pair side by side behind their own buf_1 on every pin.
 
@@ -96,9 +96,9 @@ The specification locks no skewed corner, but an SPL rise is slower at fs than a
 |---|---|---|---|---|---|
 | ma_spl_mux2_1 | ss_100C_1v60 | 0.986 | A1 to X rising, A0 high, S high, 0.5 fF | 0.849 | 0.74 / 0.85 |
 | ma_spl_mux2_1 | ss_n40C_1v60 | 1.186 | A1 to X rising, A0 low, S high, 6 fF | 0.935 | 0.65 / 0.98 |
-| ma_spl_maj3_1 | ss_100C_1v60 | 0.970 | C to X rising, A low, B high, 6 fF | 0.856 | 0.70 / 0.84 |
+| ma_spl_maj3_1 | ss_100C_1v60 | 0.969 | C to X rising, A low, B high, 6 fF | 0.856 | 0.69 / 0.85 |
 | ma_spl_maj3_1 | ss_n40C_1v60 | 1.138 | C to X rising, A high, B low, 6 fF | 0.955 | 0.65 / 0.99 |
-| ma_spl_xor3_1 | ss_100C_1v60 | 1.041 | C to X rising, A low, B low, 0.5 fF | 0.812 | 0.75 / 0.85 |
+| ma_spl_xor3_1 | ss_100C_1v60 | 1.041 | C to X rising, A low, B low, 0.5 fF | 0.812 | 0.76 / 0.85 |
 | ma_spl_xor3_1 | ss_n40C_1v60 | 1.086 | C to X rising, A high, B high, 6 fF | 0.901 | 0.69 / 0.94 |
 
 Both fs rows miss at ss_n40C_1v60 and stand in `signoff/pending`. Until they hold, each cell's `cell.tcl` records its ratios rounded up, the Liberty file of that corner gives the larger as a late derate in a comment on the cell (1.19 for ma_spl_mux2_1 and 1.14 for ma_spl_maj3_1), and so does the datasheet. When you time a block at ss_n40C_1v60, apply it with `set_timing_derate -late -cell_delay` to every instance of the cell, as `block/timing.tcl` does. `make crosscheck` fails when a recorded ratio differs from the bench's figure (`tools/derate_check.tcl`).
