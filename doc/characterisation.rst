@@ -67,7 +67,7 @@ Benches
 
 Every transient of a bench has a maximum step of 5 ps. Without one, ngspice steps at the print step, so ``.tran 1p 12n`` takes 12,000 steps. The deck benches declare ``.param max_step=5p`` and use it in their ``tran`` lines, and the command benches take it from ``simulation::max_step`` in ``tools/simulation.tcl``. Sign-off's ``--at max_step=1p`` sets a smaller step for the comparison below, and a command bench refuses any step above 5 ps.
 
-A bench that times many arcs runs each arc and input edge as a short transient of its own, from its own operating point, with the sources and loads set by ``alter`` as the characteriser sets them. No transient depends on the window before it. The pair and cross benches write their decks with ``benches/arcs.tcl``, which puts the cell and its kit twin in one deck, each input behind its own buf_1 or ideal ramp. The window after each edge is interpolated by load: 1.7 ns at 0.5 fF, 2.0 ns at 6 fF and 4.2 ns at 50 fF, which is 1.5 times the latest that any output came within 5 % of its rail in these benches (1.13, 1.32 and 2.81 ns). A run fails when an output has not settled by the end of its window. The diffusion bench runs its net capacitance searches in ngspice's control language and its timing runs after them, in one process a corner.
+A bench that times many arcs runs each arc and input edge as a short transient of its own, from its own operating point, with the sources and loads set by ``alter`` as the characteriser sets them. No transient depends on the window before it. The pair and cross benches write their decks with ``benches/arcs.tcl``, which puts the cell and its kit twin in one deck, each input behind its own buf_1 or ideal ramp. The window after each edge is interpolated by load: 1.7 ns at 0.5 fF, 2.0 ns at 6 fF and 4.2 ns at 50 fF, which is 1.5 times the latest that any output came within 5 % of its rail in these benches (1.13, 1.32 and 2.81 ns). A run fails when an output has not settled by the end of its window. The earlier pair decks timed every falling input 5 ns after the rising one, and their figures moved by up to 7.2 ps when each edge started from its operating point (B to X falling of ma_spl_maj3_1 at ss_100C_1v60, 653.5 to 660.7 ps). The diffusion bench runs its net capacitance searches in ngspice's control language and its timing runs after them, in one process a corner.
 
 The restore edge decks keep one cell a pass path, with both input edges as two transients from their operating points, because a mismatch sample draws each instance apart. One cell for all paths gives the other paths other draws, and turned the mismatch row of ma_spl_maj3_1 from 756 to 930 ps in sample 15. The earlier decks timed the second edge 5 ns after the first, before every inner node had settled, so ma_spl_xor3_1's fall at ss_100C_1v60 read 840.2 ps there and reads 847.8 ps from its operating point. These decks no longer carry the kit twin, which no row read, and the pair bench compares every arc with the twin at every corner. The level decks sweep the forced pass node from 0 to 2 V in 50 mV steps for the fight levels and a first trip point, then at 1 mV over that step and 10 mV either side. The fine points lie on the 1 mV grid of the full sweep, so the trip point is the same to 7 digits.
 
