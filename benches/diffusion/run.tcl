@@ -139,15 +139,13 @@ proc deck_text {targets cases} {
             set stop [expr {$step == 1 ? $edge_start + [ramp $char::driver_slew] + $fit_window : [stop_time $slew 0.001]}]
             if {$step < 2} {
                 set cap [expr {$step ? $big : 0.0}]
+                lappend lines "set c${k}_$step = $cap"
             } else {
                 set cap "\$c${k}_$step"
                 set before [expr {$step - 1}]
                 set first [expr {$step - 2}]
                 lappend lines "let next = \$c${k}_$before + ($goal - \$t${k}_$before) * (\$c${k}_$before - \$c${k}_$first) / (\$t${k}_$before - \$t${k}_$first)"
                 lappend lines "if next < 0" "let next = 0" "end" "set c${k}_$step = \"\$&next\""
-            }
-            if {$step < 2} {
-                lappend lines "set c${k}_$step = $cap"
             }
             set name [expr {$step == 3 ? "s$k" : "f${k}_$step"}]
             set keep [expr {$step < 3 ? [list "set t${k}_$step = \"\$&$name\""] : {}}]
