@@ -102,10 +102,10 @@ proc transition {name pin edge} {
 }
 
 # Deck of the whole bench: the net capacitance of each target found by two
-# secant steps from 0 and 100 fF, as the characteriser searches it, then
-# every timing case with the capacitance found. Target k prints its last
-# transition as s<k> and its capacitance as n<k>, and timing case i its
-# delay as c<i> and its settled output as e<i>.
+# secant steps from 0 and 100 fF, then every timing case with the
+# capacitance found. Target k prints its last transition as s<k> and its
+# capacitance as n<k>, and timing case i its delay as c<i> and its settled
+# output as e<i>.
 proc deck_text {targets cases} {
     global cell header netlist vdd edge_start output fit_window
     set lines [list "* diffusion arcs of [dict get $cell name], written by benches/diffusion/run.tcl" \
@@ -131,12 +131,12 @@ proc deck_text {targets cases} {
     set big 100e-15
     set k 0
     foreach target $targets {
-        lassign $target pin edge point vector slew
+        lassign $target pin edge vector slew load
         set n [node $pin]
         set goal [format %ge-9 $slew]
         foreach step {0 1 2 3} {
             # 100 fF behind buf_1 edges in up to about 4 ns at ss
-            set stop [expr {$step == 1 ? $edge_start + [ramp $char::driver_slew] + $fit_window : [stop_time $slew 0.001]}]
+            set stop [expr {$step == 1 ? $edge_start + [ramp $char::driver_slew] + $fit_window : [stop_time $slew $load]}]
             if {$step < 2} {
                 set cap [expr {$step ? $big : 0.0}]
                 lappend lines "set c${k}_$step = $cap"
@@ -149,7 +149,7 @@ proc deck_text {targets cases} {
             }
             set name [expr {$step == 3 ? "s$k" : "f${k}_$step"}]
             set keep [expr {$step < 3 ? [list "set t${k}_$step = \"\$&$name\""] : {}}]
-            lappend lines {*}[run_lines [settings $vector $pin $cap $slew 0.001] $stop [list [transition $name $n $edge]] $keep]
+            lappend lines {*}[run_lines [settings $vector $pin $cap $slew $load] $stop [list [transition $name $n $edge]] $keep]
         }
         lappend lines "echo n$k = \$c${k}_3"
         incr k
@@ -174,23 +174,10 @@ proc deck_text {targets cases} {
     return [join $lines \n]\n
 }
 
-# net capacitance of each diffusion pin, edge and point, with the pin off
-# the pass node as the characteriser searches it
-set targets {}
-set target_index {}
-foreach pin [dict get $cell diffusion] {
-    set side [cell_logic::search_state $cell $pin $output]
-    foreach edge {rise fall} {
-        set vector [concat $side [list $pin [expr {$edge eq "rise" ? 0 : 1}]]]
-        foreach point [dict keys $points] {
-            dict set target_index [list $pin $edge $point] [llength $targets]
-            lappend targets [list $pin $edge $point $vector [lindex [dict get $points $point] 0]]
-        }
-    }
-}
-
-# every arc, side state and edge at both points, behind buf_1
+# every arc, side state and edge at both points, behind buf_1, each
+# switching diffusion pin with a net capacitance searched in its own arc
 set cases {}
+set targets {}
 foreach pin [dict get $cell inputs] {
     foreach state [cell_logic::side_states $cell $pin $output] {
         lassign $state side sense
@@ -199,12 +186,13 @@ foreach pin [dict get $cell inputs] {
                 lassign [dict get $points $point] diffusion_slew gate_slew load
                 set diffusion [expr {$pin in [dict get $cell diffusion]}]
                 set slew [expr {$diffusion ? $diffusion_slew : $gate_slew}]
-                set target ""
-                if {$diffusion} {
-                    set target [dict get $target_index [list $pin $edge $point]]
-                }
                 set out_edge [expr {$sense eq "positive" ? $edge : ($edge eq "rise" ? "fall" : "rise")}]
                 set vector [concat $side [list $pin [expr {$edge eq "rise" ? 0 : 1}]]]
+                set target ""
+                if {$diffusion} {
+                    set target [llength $targets]
+                    lappend targets [list $pin $edge $vector $slew $load]
+                }
                 lappend cases [dict create pin $pin edge $edge out_edge $out_edge point $point slew $slew \
                                    load $load vector $vector target $target \
                                    after [cell_logic::value $cell $output [dict set vector $pin [expr {$edge eq "rise"}]]]]
@@ -223,16 +211,16 @@ if {[catch {
 }
 set k 0
 foreach target $targets {
-    lassign $target pin edge point vector slew
+    lassign $target pin edge vector slew load
     foreach key [list s$k n$k] {
         if {![dict exists $found $key]} {
-            puts stderr "diffusion: no $key for the $pin $edge search at $point"
+            puts stderr "diffusion: no $key for the $pin $edge search from $vector at $slew ns"
             exit 1
         }
     }
     set t [dict get $found s$k]
     if {abs($t * 1e9 - $slew) > $char::search_tolerance * $slew} {
-        puts stderr "diffusion: $pin $edge reaches [format %.4g [expr {$t * 1e9}]] ns, not $slew ns"
+        puts stderr "diffusion: $pin $edge from $vector reaches [format %.4g [expr {$t * 1e9}]] ns, not $slew ns"
         exit 1
     }
     incr k
