@@ -18,7 +18,7 @@ proc cell_logic::load {root name} {
         }
         dict set found $key [set ::cell::$key]
     }
-    foreach key {pass_node network diffusion_slews diffusion_search cross_ratio} {
+    foreach key {pass_node network diffusion_slews cross_ratio} {
         dict set found $key [expr {[info exists ::cell::$key] ? [set ::cell::$key] : ""}]
     }
     dict set found stage [expr {[info exists ::cell::stage] ? $::cell::stage : "two"}]
@@ -181,52 +181,6 @@ proc cell_logic::quiet_states {cell pin output} {
         }
     }
     return $found
-}
-
-# Leaf that a pass network node reaches for a vector: an input, its
-# complement (!A) or a rail.
-proc cell_logic::leaf {cell node vector {depth 0}} {
-    if {$node in {VPWR VGND} || [dict exists $vector $node] || [string index $node 0] eq "!"} {
-        return $node
-    }
-    if {$depth > [llength [dict get $cell network]]} {
-        error "cell: pass network of [dict get $cell name] loops through $node"
-    }
-    foreach row [dict get $cell network] {
-        lassign $row name variable one zero
-        if {$name eq $node} {
-            set next [expr {[dict get $vector $variable] ? $one : $zero}]
-            return [cell_logic::leaf $cell $next $vector [expr {$depth + 1}]]
-        }
-    }
-    error "cell: pass network of [dict get $cell name] has no node $node"
-}
-
-# Side state in which a diffusion pin's net capacitance is searched: the first
-# under which the output does not follow the pin. A pin that the output
-# follows in every state, such as C of an exclusive or, takes the state named
-# in the cell's diffusion_search, which must leave the pass node on another leaf.
-proc cell_logic::search_state {cell pin output} {
-    set quiet [cell_logic::quiet_states $cell $pin $output]
-    if {[llength $quiet]} {
-        return [lindex $quiet 0]
-    }
-    set named [dict get $cell diffusion_search]
-    if {![dict exists $named $pin]} {
-        error "cell: diffusion pin $pin of [dict get $cell name] is never deselected, and diffusion_search names no state for it"
-    }
-    set side [dict get $named $pin]
-    set others [lsearch -all -inline -not -exact [dict get $cell inputs] $pin]
-    if {[llength $side] != 2 * [llength $others] || [dict keys $side] ne $others
-            || [lsearch -all -inline -not -regexp [dict values $side] {^[01]$}] ne ""} {
-        error "cell: diffusion_search state '$side' of $pin is no level of each of [join $others {, }]"
-    }
-    foreach level {0 1} {
-        if {[cell_logic::leaf $cell [dict get $cell pass_node] [concat $side [list $pin $level]]] eq $pin} {
-            error "cell: diffusion_search state '$side' of $pin passes $pin to [dict get $cell pass_node]"
-        }
-    }
-    return $side
 }
 
 # Liberty timing sense from the senses of the side states.

@@ -7,17 +7,19 @@ namespace eval char {
     variable max_transition 1.5
     variable max_capacitance 0.05
 
-    # Diffusion pins are indexed by their own transition behind buf_1. The
-    # first value must lie above buf_1's bare edge on the deselected pin at
-    # every corner, which is 22 to 44 ps.
-    # A cell whose diffusion pin is slower than that bare sets its own index
-    # (diffusion_slews in its cell.tcl).
-    variable diffusion_slews {0.06 0.12 0.3 0.7 1.5}
+    # Diffusion pins are indexed by their own transition behind buf_1 in the
+    # arc. The first value must be at or above buf_1's bare edge on the
+    # selected pin in every side state and at every corner, because the
+    # search can only add capacitance. This index fits ma_spl_mux2_1, whose
+    # A0 rises in 115 ps at ss_n40C_1v60; a cell with a slower pin sets its
+    # own (diffusion_slews in its cell.tcl).
+    variable diffusion_slews {0.12 0.22 0.42 0.8 1.5}
     variable driver sky130_fd_sc_hd__buf_1
     variable driver_slew 0.05
 
-    # Net capacitance search: two fitting runs, then two Newton steps, which
-    # must land within this share of the target transition.
+    # Net capacitance search: two fitting runs, then three steps, which must
+    # land within this share of the target transition. The pin's own
+    # transition in every timing run must lie as close to its index.
     variable search_big 0.1
     variable search_tolerance 0.01
 

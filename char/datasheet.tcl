@@ -242,7 +242,7 @@ if {[dict size $ratios]} {
 # run
 set runs [plan::transients [plan::runs $cell]]
 lappend lines "## Source of the figures" ""
-lappend lines "Every figure comes from `make lib`, which runs char/char.tcl on the netlist that `signoff extract` writes, with the kit's combined device models, in one ngspice process per corner of $runs transients. The slowest side state of every arc is kept."
+lappend lines "Every figure comes from `make lib`, which runs char/char.tcl on the netlist that `signoff extract` writes, with the kit's combined device models, in $runs transients a corner, run in single-threaded ngspice processes, one for the operating points and two for each input pin. The slowest side state of every arc is kept."
 file mkdir $folder
 set channel [open [file join $folder $name.md] w]
 puts $channel [join $lines \n]

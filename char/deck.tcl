@@ -183,11 +183,10 @@ proc deck::run {cell corner run id} {
     set pin [dict get $run pin]
     set node [deck::node $pin]
     set edge [dict get $run edge]
-    set variable [deck::search_variable $run]
     if {$kind eq "search"} {
         lappend lines {*}[deck::search_cap $run $vdd]
     } elseif {[dict get $run drive $pin] eq "buffer"} {
-        lappend lines "alter @c${node}_net\[capacitance\] = \$$variable"
+        lappend lines "alter @c${node}_net\[capacitance\] = \$[deck::search_variable $run]"
     }
 
     set end [plan::window [dict get $run slew] [dict get $run load_index]]
@@ -241,28 +240,45 @@ proc deck::transition {name node edge lower upper t0} {
     return "$name trig v($node) val=$upper td=$t0 fall=1 targ v($node) val=$lower td=$t0 fall=1"
 }
 
-# Control variable that holds the net capacitance of a diffusion pin's edge and index.
-proc deck::search_variable {run} {
-    if {![dict exists $run slew_index]} {
-        return ""
-    }
-    return "c_[deck::node [dict get $run pin]]_[dict get $run edge]_[dict get $run slew_index]"
+# Name part of a diffusion pin's search in one side state and edge.
+proc deck::search_stem {run} {
+    return "[deck::node [dict get $run pin]]_s[dict get $run state]_[dict get $run edge]"
 }
 
-# Set the net capacitance before a search run.
+# Control variable that holds the net capacitance of a diffusion pin's side
+# state, edge and index.
+proc deck::search_variable {run} {
+    return "c_[deck::search_stem $run]_[dict get $run slew_index]"
+}
+
+# Set the net capacitance before a search run: the chord of both fitting
+# runs, then a secant to the fitting run on the other side of the target,
+# then a secant through the last two steps.
 proc deck::search_cap {run vdd} {
     set node [deck::node [dict get $run pin]]
-    set stem "[deck::node [dict get $run pin]]_[dict get $run edge]"
+    set stem [deck::search_stem $run]
     set step [dict get $run step]
     if {$step in {fit0 fit1}} {
         return [list "alter @c${node}_net\[capacitance\] = [deck::farads [dict get $run cap]]"]
     }
     set variable [deck::search_variable $run]
     set target [format %.6ge-9 [dict get $run slew]]
-    if {$step eq "newton1"} {
-        set lines [list "let c = ($target - \$f0_$stem) / \$slope_$stem"]
-    } else {
-        set lines [list "let c = \$$variable + ($target - \$g_${variable}) / \$slope_$stem"]
+    set big [format %.6ge-12 $char::search_big]
+    switch -- $step {
+        chord {
+            set lines [list "let c = ($target - \$f0_$stem) / \$slope_$stem"]
+        }
+        bracket {
+            set lines [list "let c1 = \$c1_$variable" "let g1 = \$g1_$variable" "if g1 > $target" \
+                           "let c = c1 * ($target - \$f0_$stem) / (g1 - \$f0_$stem)" "else" \
+                           "let c = c1 + ($target - g1) * ($big - c1) / (\$f1_$stem - g1)" "end"]
+        }
+        secant {
+            # Two equal edges leave the second step's capacitance as it is.
+            set lines [list "let c1 = \$c1_$variable" "let c2 = \$$variable" "let g1 = \$g1_$variable" \
+                           "let g2 = \$g2_$variable" "let c = c2" "if abs(g2 - g1) > 0" \
+                           "let c = c2 + ($target - g2) * (c2 - c1) / (g2 - g1)" "end"]
+        }
     }
     lappend lines "if c < 0" "let c = 0" "end" "set $variable = \"\$&c\"" "alter @c${node}_net\[capacitance\] = \$$variable"
     return $lines
@@ -270,20 +286,25 @@ proc deck::search_cap {run vdd} {
 
 # Keep what a search run found for the later runs.
 proc deck::search_keep {run id} {
-    set stem "[deck::node [dict get $run pin]]_[dict get $run edge]"
-    set variable [deck::search_variable $run]
+    set stem [deck::search_stem $run]
     switch -- [dict get $run step] {
         fit0 {
             return [list "set f0_$stem = \"\$&${id}_pt\""]
         }
         fit1 {
             set big [format %.6ge-12 $char::search_big]
-            return [list "let slope = (${id}_pt - \$f0_$stem) / $big" "set slope_$stem = \"\$&slope\""]
+            return [list "set f1_$stem = \"\$&${id}_pt\"" "let slope = (${id}_pt - \$f0_$stem) / $big" "set slope_$stem = \"\$&slope\""]
         }
-        newton1 {
-            return [list "set g_$variable = \"\$&${id}_pt\""]
+        chord {
+            set variable [deck::search_variable $run]
+            return [list "set c1_$variable = \$$variable" "set g1_$variable = \"\$&${id}_pt\""]
         }
-        newton2 {
+        bracket {
+            set variable [deck::search_variable $run]
+            return [list "set g2_$variable = \"\$&${id}_pt\""]
+        }
+        secant {
+            set variable [deck::search_variable $run]
             return [list "echo $variable = \$$variable"]
         }
     }

@@ -93,7 +93,7 @@ proc liberty::fragment {cell figures} {
     foreach pin [dict get $cell inputs] {
         lappend lines "        pin (\"$pin\") \{"
         if {$pin in [dict get $cell diffusion]} {
-            lappend lines "            /* Diffusion input: its arcs are characterised with $char::driver driving the pin.\n               index_1 is the pin's own 20 to 80 % transition, set by a net capacitance added at the pin\n               with its pass path off the pass node, and delays start at the pin's 50 % point. Rise and fall\n               capacitance are those of the selected state. */"
+            lappend lines "            /* Diffusion input: its arcs are characterised with $char::driver driving the pin.\n               index_1 is the pin's own 20 to 80 % transition in the arc, set by a net capacitance added at\n               the pin in the arc's side state and edge, and delays start at the pin's 50 % point. Rise and\n               fall capacitance are those of the selected state. */"
         }
         set rise [dict get $figures cap $pin rise]
         set fall [dict get $figures cap $pin fall]

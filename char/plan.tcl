@@ -64,39 +64,46 @@ proc plan::runs {cell} {
         }
     }
 
-    # net capacitance of diffusion pins, with the pin off the pass node
+    # net capacitance of diffusion pins, in the side state and edge of each arc
     foreach pin [dict get $cell diffusion] {
-        set side [cell_logic::search_state $cell $pin $output]
-        foreach edge {rise fall} {
-            set vector [concat $side [list $pin [expr {$edge eq "rise" ? 0 : 1}]]]
-            set common [dict create kind search pin $pin edge $edge vector $vector drive [plan::drives $cell search] \
-                            load $first_load load_index 0 output $output]
-            set slews [char::pin_slews $cell $pin]
-            lappend runs [dict merge $common [dict create step fit0 cap 0 slew [lindex $slews 0]]]
-            lappend runs [dict merge $common [dict create step fit1 cap $char::search_big slew [lindex $slews end]]]
-            foreach step {newton1 newton2} {
-                foreach slew $slews index [plan::indices $slews] {
-                    lappend runs [dict merge $common [dict create step $step slew $slew slew_index $index]]
+        set slews [char::pin_slews $cell $pin]
+        set state 0
+        foreach side_state [cell_logic::side_states $cell $pin $output] {
+            set side [lindex $side_state 0]
+            foreach edge {rise fall} {
+                set vector [concat $side [list $pin [expr {$edge eq "rise" ? 0 : 1}]]]
+                set common [dict create kind search pin $pin state $state edge $edge vector $vector \
+                                drive [plan::drives $cell search] load $first_load load_index 0 output $output]
+                lappend runs [dict merge $common [dict create step fit0 cap 0 slew [lindex $slews 0]]]
+                lappend runs [dict merge $common [dict create step fit1 cap $char::search_big slew [lindex $slews end]]]
+                foreach step {chord bracket secant} {
+                    foreach slew $slews index [plan::indices $slews] {
+                        lappend runs [dict merge $common [dict create step $step slew $slew slew_index $index]]
+                    }
                 }
             }
+            incr state
         }
     }
 
     # timing, every side state, every grid point
     foreach pin $inputs {
         set slews [char::pin_slews $cell $pin]
-        foreach state [cell_logic::side_states $cell $pin $output] {
-            lassign $state side sense
+        set state 0
+        foreach side_state [cell_logic::side_states $cell $pin $output] {
+            lassign $side_state side sense
             foreach edge {rise fall} {
                 set out_edge [expr {$sense eq "positive" ? $edge : [plan::other_edge $edge]}]
                 set vector [concat $side [list $pin [expr {$edge eq "rise" ? 0 : 1}]]]
                 foreach slew $slews i [plan::indices $slews] {
                     foreach load $char::loads j [plan::indices $char::loads] {
-                        lappend runs [dict create kind timing pin $pin edge $edge vector $vector drive [plan::drives $cell timing] \
-                                          output $output out_edge $out_edge slew $slew slew_index $i load $load load_index $j]
+                        lappend runs [dict create kind timing pin $pin state $state edge $edge vector $vector \
+                                          drive [plan::drives $cell timing] output $output out_edge $out_edge \
+                                          slew $slew slew_index $i load $load load_index $j]
                     }
                 }
             }
+            incr state
         }
     }
 

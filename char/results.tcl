@@ -155,14 +155,23 @@ proc results::reduce {cell corner runs values} {
                 results::keep_most figures [list pin_energy $pin $edge [dict get $run slew_index]] [expr {$joules * 1e12}]
             }
             search {
-                if {[dict get $run step] eq "newton2"} {
-                    set measured [expr {[results::get $values ${id}_pt] * 1e9}]
-                    set target [dict get $run slew]
-                    if {abs($measured - $target) > $char::search_tolerance * $target} {
-                        error "$id: $pin $edge reaches [format %.4g $measured] ns, not [format %.4g $target] ns, behind $char::driver ([results::describe $run])"
+                set measured [expr {[results::get $values ${id}_pt] * 1e9}]
+                switch -- [dict get $run step] {
+                    fit0 {
+                        # The search adds capacitance and cannot make the edge faster.
+                        set first [lindex [char::pin_slews $cell $pin] 0]
+                        if {$measured > $first} {
+                            error "$id: $char::driver alone gives $pin a [format %.4g $measured] ns $edge, above its first index of $first ns ([results::describe $run])"
+                        }
                     }
-                    set variable [deck::search_variable $run]
-                    dict set figures net $pin $edge [dict get $run slew_index] [expr {[results::get $values $variable] * 1e12}]
+                    secant {
+                        set target [dict get $run slew]
+                        if {abs($measured - $target) > $char::search_tolerance * $target} {
+                            error "$id: $pin $edge reaches [format %.4g $measured] ns, not [format %.4g $target] ns, behind $char::driver ([results::describe $run])"
+                        }
+                        set variable [deck::search_variable $run]
+                        dict set figures net $pin [dict get $run state] $edge [dict get $run slew_index] [expr {[results::get $values $variable] * 1e12}]
+                    }
                 }
             }
             timing {
@@ -175,7 +184,11 @@ proc results::reduce {cell corner runs values} {
                 }
                 results::keep_most figures [list energy {*}$key] [expr {$joules * 1e12}]
                 if {[dict get $run drive $pin] eq "buffer"} {
-                    results::keep_most figures [list pin_transition $pin $edge [dict get $run slew_index]] [expr {[results::get $values ${id}_pt] * 1e9}]
+                    set own [expr {[results::get $values ${id}_pt] * 1e9}]
+                    set index [dict get $run slew]
+                    if {abs($own - $index) > $char::search_tolerance * $index} {
+                        error "$id: $pin's own $edge takes [format %.4g $own] ns in the arc, not its index of $index ns ([results::describe $run])"
+                    }
                 }
                 dict set figures sense $pin [cell_logic::sense [cell_logic::side_states $cell $pin $output]]
             }

@@ -27,7 +27,7 @@ Tables and thresholds
    * - Input transition, gate inputs (ns)
      - 0.01, 0.04, 0.15, 0.5, 1.5
    * - Input transition, diffusion inputs (ns)
-     - 0.06, 0.12, 0.3, 0.7, 1.5 (the pin's own transition behind buf_1)
+     - the pin's own transition behind buf_1 in the arc: 0.12, 0.22, 0.42, 0.8, 1.5 for ma_spl_mux2_1, 0.19, 0.32, 0.53, 0.9, 1.5 for ma_spl_maj3_1 and 0.32, 0.47, 0.69, 1.02, 1.5 for ma_spl_xor3_1
    * - Output load (pF)
      - 0.0005, 0.002, 0.006, 0.018, 0.05 (``max_capacitance`` 0.05)
    * - Capacitance and input energy
@@ -35,7 +35,7 @@ Tables and thresholds
    * - Side states
      - every one is simulated, and the slowest delay, transition and energy are kept
 
-Each run has one input edge. Its window is the ramp plus a settling time by load index, 1.5 times the slowest delay plus transition of ma_spl_mux2_1 at ss_n40C_1v60. The driver fails on any ngspice error line, a failed, missing or non-numeric measure, a net capacitance search that lands more than 1 % from its target, and an output that is more than 5 % of VDD from its rail at the edge or at the window's end. A window that ends before the last crossing fails in the last of these.
+Each run has one input edge. Its window is the ramp plus a settling time by load index, 1.5 times the slowest delay plus transition of ma_spl_mux2_1 at ss_n40C_1v60. The driver fails on any ngspice error line, a failed, missing or non-numeric measure, a net capacitance search that lands more than 1 % from its target, a diffusion pin whose own transition in a timing run lies more than 1 % from its index, and an output that is more than 5 % of VDD from its rail at the edge or at the window's end. A window that ends before the last crossing fails in the last of these.
 
 Liberty contents
 ----------------
@@ -45,13 +45,39 @@ Every cell carries a footprint of its own (``ma_spl_mux2`` for ``ma_spl_mux2_1``
 Diffusion inputs
 ----------------
 
-A diffusion input is any input pin that connects to a source or drain, including the drain of a restore pMOS. In ma_spl_mux2_1 these are A0 and A1, and in ma_sphl_ebuf_1 it is A (R4). Every arc that involves such a pin is characterised with sky130_fd_sc_hd__buf_1 driving it, and the Liberty comment of the pin says so. Index 1 is the pin's own 20 % to 80 % transition, reached with a net capacitance added at the pin, and the delay is taken from the pin's 50 % point (L2). The capacitance is found once per corner, pin, edge and index value with the pin deselected, by two fitting runs at 0 and 100 fF and two Newton steps. X of ma_spl_xor3_1 follows C in every state, so its description names the state for the search (``diffusion_search``): A high and B low, where C passes to N0 but the root device of A holds N on the leaf of CB. The characteriser refuses a named state that passes the pin to the pass node. buf_1 alone must give the deselected pin an edge faster than the first index at every corner, because the search cannot add a negative capacitance. A cell whose diffusion pin is slower than that sets its own index in its description. ma_spl_maj3_1 does so for C (0.13, 0.25, 0.45, 0.85 and 1.5 ns), because C carries the diffusion of both C pass devices and a met1 run, and buf_1 alone gives it 113 ps at ss_n40C_1v60 (M1). ma_spl_xor3_1 starts C's index at 0.25 ns (0.25, 0.4, 0.6, 0.95 and 1.5 ns), because C also drives the gates of the C inverter, and buf_1 alone gives it 201 ps at ss_n40C_1v60.
+A diffusion input is any input pin that connects to a source or drain, including the drain of a restore pMOS. In ma_spl_mux2_1 these are A0 and A1, and in ma_sphl_ebuf_1 it is A (R4). Every arc that involves such a pin is characterised with sky130_fd_sc_hd__buf_1 driving it, and the Liberty comment of the pin says so. Index 1 is the pin's own 20 % to 80 % transition in the arc, and the delay is taken from the pin's 50 % point (L2). The transition is set by a net capacitance added at the pin, which is searched for each corner, side state, edge and index value in the arc's own fixture. Two fitting runs at 0 and 100 fF are followed by three steps: the chord of the fitting runs, a secant to the fitting run on the other side of the target, and a secant through the last two steps. The pin's transition in each timing run is read back, and the driver fails when it lies more than 1 % from its index. The X load hardly moves it, and in the present cells every timing run lies within 0.15 %.
 
-Every diffusion input that stays static during an arc is held through buf_1 as well, because the pass node charges and discharges through its driver (R1). The tables therefore cover drivers at least as strong as buf_1. The arcs check drives the switching pin from an ideal ramp and holds static pins with ideal sources, so these arcs stand on pending rows that start with 'tool:', and ``benches/diffusion`` re-simulates them behind buf_1 at a grid point and halfway to the next point, within 5 % or 2 ps (row ``diffusion_mux2_arcs``).
+The search can only add capacitance, so the first index of a cell must be at or above the edge that buf_1 alone gives the selected pin, in every side state and at every corner. The driver fails when the fitting run at 0 fF is slower than the first index. Each index starts at that edge rounded up to 10 ps and rises in about equal ratios to 1.5 ns.
+
+.. list-table:: Slowest edge of the selected pin behind buf_1 alone, with 0.5 fF on X, from ``make lib``
+   :header-rows: 1
+
+   * - Cell, pin
+     - tt_025C_1v80 (ps)
+     - ss_100C_1v60 (ps)
+     - ss_n40C_1v60 (ps)
+     - First index (ps)
+   * - ma_spl_mux2_1 A0, A1
+     - 80.4
+     - 105.6
+     - 115.0
+     - 120
+   * - ma_spl_maj3_1 C
+     - 126.6
+     - 153.1
+     - 183.5
+     - 190
+   * - ma_spl_xor3_1 C
+     - 224.3
+     - 260.0
+     - 311.9
+     - 320
+
+The slowest edge is a rise in each cell, except at ss_100C_1v60 in ma_spl_mux2_1, where A1 falls in 105.6 ps. C of ma_spl_xor3_1 is slowest with A and B equal, where it also drives the gates of the C inverter and two pass devices in series to N.
+
+Every diffusion input that stays static during an arc is held through buf_1 as well, because the pass node charges and discharges through its driver (R1). The tables therefore cover drivers at least as strong as buf_1. The arcs check drives the switching pin from an ideal ramp and holds static pins with ideal sources, so these arcs stand on pending rows that start with 'tool:', and ``benches/diffusion`` re-simulates them behind buf_1 at a grid point and halfway to the next point, within 5 % or 2 ps (rows ``diffusion_mux2_arcs``, ``diffusion_maj3_arcs`` and ``diffusion_xor3_arcs``). The bench searches its own net capacitance for every arc, side state and edge, in the arc's fixture and at the arc's load, so that the pin's transition in the arc equals the index (C1).
 
 For capacitance, ``signoff run --only arcs`` drives the pin from an ideal straight ramp of 50 ps (20 % to 80 %) with 0.5 fF on X, in every state in which the pin moves, selected and deselected, and accepts a figure within a factor of 1.35 of that range. At tt it measured 0.60 to 7.84 fF for A0, so the selected-state figure of 7.84 fF lies at the top of the range.
-
-The selected pin loads buf_1 more than the deselected pin that set the net capacitance. At the smallest index (60 ps) the selected pin's own transition in the arc runs is 106 to 137 ps, and at 1.5 ns it is up to 9 % above the index (C1 in ``doc/design_review.rst``).
 
 Cross corners
 -------------
@@ -220,7 +246,9 @@ The plan gives a cell's benches 2 minutes of ngspice time over every corner and 
 
 Each entry gives the time before and after. The benches of the three cells took 5,211 s before and 851 s after. The first measurement of the old benches, on a busier machine, gave 4,984 s, with single benches up to 1.7 times apart between the two runs, so read the table to about 20 %. As a second measure, cross_xor3's six decks run again one at a time under Python's ``resource.getrusage`` took 189.7 s, against the 225.1 s that the shim read with the decks side by side.
 
-No cell reaches 2 minutes, and the cross bench sets the time of each: it runs every arc and side state at three loads beside the kit twin, under three model sets at two corners, which is 432 transients of ma_spl_xor3_1 and its twin at about 0.5 s each. Without it ma_spl_mux2_1 takes 86 s and ma_spl_maj3_1 118 s. ma_spl_xor3_1 still takes 247 s, led by its restore edge bench (33 runs of four cells, one a pass path) and its pair bench (24 arcs of two cells at each corner).
+The diffusion bench now searches a net capacitance for every arc, side state and edge of a diffusion pin (C1), and ``tclsh tools/bench_cost.tcl --jobs 3 diffusion_mux2 diffusion_maj3 diffusion_xor3`` gave 52.4, 41.8 and 94.6 s for it, on a machine that ran about 20 % slower than for the table.
+
+No cell reaches 2 minutes, and the cross bench sets the time of each: it runs every arc and side state at three loads beside the kit twin, under three model sets at two corners, which is 432 transients of ma_spl_xor3_1 and its twin at about 0.5 s each. Without it, in the table's run, ma_spl_mux2_1 takes 86 s and ma_spl_maj3_1 118 s. ma_spl_xor3_1 still takes 247 s, led by its restore edge bench (33 runs of four cells, one a pass path) and its pair bench (24 arcs of two cells at each corner).
 
 Capacitance of one pin
 ----------------------
@@ -242,31 +270,31 @@ The plan gives characterisation 20 minutes on 2 cores for the whole library: at 
      - ss_n40C_1v60 (s)
      - s a transient
    * - ma_spl_mux2_1
-     - 432
-     - 47.5
-     - 47.0
-     - 75.4
-     - 0.131
+     - 520
+     - 51.8
+     - 52.2
+     - 85.5
+     - 0.121
    * - ma_spl_maj3_1
-     - 408
-     - 65.1
-     - 61.7
-     - 63.8
-     - 0.156
+     - 452
+     - 60.7
+     - 62.6
+     - 57.2
+     - 0.133
    * - ma_spl_xor3_1
-     - 648
-     - 115.9
-     - 116.8
-     - 123.0
-     - 0.183
+     - 760
+     - 125.5
+     - 120.1
+     - 126.3
+     - 0.163
    * - Library
-     - 1,488
-     - 228.5
-     - 225.5
-     - 262.2
-     - 0.160
+     - 1,732
+     - 238.0
+     - 234.9
+     - 269.0
+     - 0.143
 
-The CPU time includes loading the kit's models, about 1 s a piece. In another run of the same command alone, the pieces' CPU times added up to 719 s, and the shell's ``time`` gave 728 s for the whole command, the driver's own share included. ma_spl_xor3_1 takes 0.18 to 0.19 s a transient, above the plan's 0.15 s, because its extracted netlist is the largest, and ma_spl_mux2_1 0.175 s at ss_n40C_1v60, against 0.11 s at the other corners. The library averages 0.160 s, so its 4,464 transients take 716 s on one core, or about 6 minutes on 2 cores. Before the pieces, with one ngspice process per cell and corner, two threads a run and a reset before every run, ma_spl_mux2_1 alone took 653 s of CPU for its 1,296 transients with three processes on an idle 8-core machine, 2.0 transients per CPU second, against 7.6 now.
+The CPU time includes loading the kit's models, about 1 s a piece. In another run of the same command alone, on a machine that ran about 20 % slower that day, the pieces' CPU times added up to 895 s, and the shell's ``time`` gave 908 s of user and system time for the whole command, the driver's own share included. ma_spl_xor3_1 takes 0.16 s a transient, above the plan's 0.15 s, because its extracted netlist is the largest, and ma_spl_mux2_1 0.164 s at ss_n40C_1v60, against 0.10 s at the other corners. The library averages 0.143 s, so its 5,196 transients take 742 s on one core, or about 6 minutes on 2 cores. Before the pieces, with one ngspice process per cell and corner, two threads a run and a reset before every run, ma_spl_mux2_1 alone took 653 s of CPU for its 1,296 transients with three processes on an idle 8-core machine, 2.0 transients per CPU second, against 8.3 now.
 
 Constraints
 -----------

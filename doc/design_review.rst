@@ -143,10 +143,10 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - The specification names no cross corner, so the locked ss corners bound them (X1).
      - Rows ``cross_mux2_fs`` and ``cross_mux2_sf`` of ``benches/cross``.
    * - C1
-     - The net capacitance of a diffusion input is set with the pin deselected, but in the arc runs the pin is selected and also carries the pass node and the restore pMOS's fight. At the smallest index (60 ps) its own transition behind buf_1 is 106 to 137 ps, and at 1.5 ns it is 1 to 9 % above the index (``make lib``, all three corners).
-     - medium
-     - None. The index follows L2, and the datasheet and the pin's Liberty comment state it. A driver in a block sees the selected-state capacitance, so its own transition is the slower one.
-     - Row ``diffusion_mux2_arcs``, which sets its net capacitance the same way.
+     - Net capacitances searched with the pin deselected indexed a faster edge than the selected pin's, so falls read up to 11.5 % slow and C rises of ma_spl_maj3_1 8.2 ps fast.
+     - high
+     - Searched in each arc's side state and edge.
+     - Rows ``diffusion_*_arcs``, ``tests/test_char.tcl``.
    * - C2
      - S to X rising at tt, halfway between the transition points 0.15 and 0.5 ns and the loads 6 and 18 fF, is 397.8 ps in the table against 379.2 ps in ngspice, 4.9 % and 0.98 of the allowed miss (``signoff sim signoff/marrow.toml diffusion_mux2 --corner tt_025C_1v80``). The ss corners reach 0.41 at most.
      - medium
@@ -158,15 +158,15 @@ This table holds every finding against the plan ("marrow-slice architecture") an
      - None. The datasheet gives both.
      - ``doc/datasheets/ma_spl_mux2_1.md`` and the energy items of the arcs check.
    * - K1
-     - In the first routed block, with ma_spl_mux2_1 alone, flip-flops drove A0 and A1 with a 54 ps edge at tt, below the first index (60 ps) of the diffusion tables. In the present block those nets also drive A and B of ma_spl_maj3_1, and their edges are 75 to 85 ps, but a carry drives the next C with 94 to 98 ps at tt, below that cell's first index (130 ps). OpenSTA extrapolates such arcs (``make block``, ``build/block/timing.rpt``).
+     - In the routed block, placement buffers drive A0 and A1 of ma_spl_mux2_1 with 38 to 98 ps on most reported paths, below that cell's first index (120 ps), and a carry drives the next C with 102 ps at tt and 152 ps at ss_100C_1v60, below ma_spl_maj3_1's first index (190 ps). OpenSTA extrapolates such arcs (``make block``, ``build/block/timing.rpt``).
      - medium
-     - None yet. The first index is the pin's own edge behind buf_1, and a driver stronger than buf_1 gives a faster one. A lower first index needs a negative net capacitance in the search (M1).
+     - None yet. The first index lies at or above the selected pin's own edge behind buf_1 alone, and a driver stronger than buf_1 gives a faster one. A lower first index needs a negative net capacitance in the search (M1).
      - ``tools/stage_check.tcl`` in ``make crosscheck``, which recomputes each stage with the same extrapolation and marks it in its log.
    * - M1
      - Pin C of ma_spl_maj3_1 carries the diffusion of both C pass devices, so buf_1 alone already gives it a 69 ps edge at ss_n40C_1v60 (first drawing, 19 sites). That is above the library's first diffusion index of 60 ps, and the net capacitance search failed there.
      - medium
-     - A cell may set its own diffusion index in its description. The drawn cell's C reaches 113 ps with buf_1 alone, so ma_spl_maj3_1 uses 0.13, 0.25, 0.45, 0.85 and 1.5 ns, and the search lands within 1 % at every point and corner.
-     - ``tests/test_char.tcl`` (the pin's own index reaches the plan), and ``make lib``.
+     - A cell may set its own diffusion index in its description. With the drawn cell's C selected, buf_1 alone gives it 184 ps at ss_n40C_1v60, so ma_spl_maj3_1 uses 0.19, 0.32, 0.53, 0.9 and 1.5 ns, and the search lands within 1 % at every point and corner.
+     - ``tests/test_char.tcl`` (the pin's own index reaches the plan, and a bare edge above the first index fails), and ``make lib``.
    * - M2
      - In the first drawing, with 0.5 um C pass devices and a 1.5 um pull-down, C to X rising behind nand2_1 at ss_n40C_1v60 took 864 ps (A high, B low) and 885 ps (A low, B high) against 893 ps. Over 30 mismatch samples, 9 were over and the worst took 1298 ps (``signoff sim`` of ``restore_maj3_edge``, run once outside CI).
      - high
@@ -255,8 +255,8 @@ This table holds every finding against the plan ("marrow-slice architecture") an
    * - X6
      - X of ma_spl_xor3_1 follows C in every state of A and B, so the characteriser, which searches a diffusion pin's net capacitance with the pin deselected, found no state for C and stopped.
      - medium
-     - A cell may name the search state in ``diffusion_search`` for a pin that is never deselected. ma_spl_xor3_1 names A high and B low, where C passes to N0 but the root device of A holds N on the leaf of CB. The characteriser and ``benches/diffusion`` take the same state, and a named state that passes the pin to the pass node, or is not a level of every other input, is refused.
-     - ``cell_logic::search_state`` with its cases in ``tests/test_char.tcl`` (a state that passes C to N, a state out of order, a garbled level and a missing name all fail), and row ``diffusion_xor3_arcs``.
+     - Superseded by C1. The net capacitance is searched in each arc's own side state, so every diffusion pin has a search state.
+     - ``tests/test_char.tcl`` (C of ma_spl_xor3_1 has a search in each of its four side states and both edges), and row ``diffusion_xor3_arcs``.
    * - S4
      - In ma_spl_xor3_1 the slowest rise of the pass node follows CB, the complement leaf from the C inverter: N climbs through two pass devices in series to about 0.83 V at ss -40 C and creeps, so the restoring inverter trips late. With the majority's restoring stage (2.0 um pull-down) and a 0.84 um C pMOS, the worst cold rise of a set of 30 seeds was 1008 to 1151 ps against 981 ps (points w1 to w3).
      - high

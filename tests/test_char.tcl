@@ -51,30 +51,14 @@ raises "select on no input fails" {cell_logic::load $networks carry_select} "*se
 raises "short row fails" {cell_logic::load $networks carry_short} "*row 'N A N1' *"
 raises "network without a pass node fails" {cell_logic::load $networks carry_no_node} "*no pass node"
 
-# the state in which a diffusion pin's net capacitance is searched
 set sum [cell_logic::load $root ma_spl_xor3_1]
 returns "committed sum cell loads" {dict get $sum network} {{N A N1 N0} {N1 B C !C} {N0 B !C C}}
-returns "a deselected state is searched where there is one" {cell_logic::search_state $mux A1 X} {A0 0 S 0}
-returns "C of the sum is searched in its named state" {cell_logic::search_state $sum C X} {A 1 B 0}
-returns "the named state leaves N on the leaf of CB" {cell_logic::leaf $sum N {A 1 B 0 C 1}} !C
-raises "a named state that passes C to N fails" {
-    cell_logic::search_state [dict replace $sum diffusion_search {C {A 1 B 1}}] C X
-} "*passes C to N"
-raises "a named state out of order fails" {
-    cell_logic::search_state [dict replace $sum diffusion_search {C {B 0 A 1}}] C X
-} "*no level of each of A, B"
-raises "a named state with a garbled level fails" {
-    cell_logic::search_state [dict replace $sum diffusion_search {C {A x B 0}}] C X
-} "*no level of each of A, B"
-raises "a pin never deselected and never named fails" {
-    cell_logic::search_state [dict replace $sum diffusion_search {}] C X
-} "*never deselected, and diffusion_search names no state*"
 
 # transition index of each pin
 proc search_slews {runs pin} {
     set found {}
     foreach run $runs {
-        if {[dict get $run kind] eq "search" && [dict get $run pin] eq $pin && [dict get $run step] eq "newton1"} {
+        if {[dict get $run kind] eq "search" && [dict get $run pin] eq $pin && [dict get $run step] eq "chord"} {
             lappend found [dict get $run slew]
         }
     }
@@ -82,15 +66,43 @@ proc search_slews {runs pin} {
 }
 returns "gate pin takes the gate index" {char::pin_slews $carry A} $char::slews
 returns "diffusion pin takes the library's index" {char::pin_slews $mux A0} $char::diffusion_slews
-returns "diffusion pin takes its cell's own index" {char::pin_slews $carry C} {0.13 0.25 0.45 0.85 1.5}
+returns "diffusion pin takes its cell's own index" {char::pin_slews $carry C} {0.19 0.32 0.53 0.9 1.5}
 returns "a cell's own index reaches the plan" \
     {search_slews [plan::runs $carry] C} \
-    {0.13 0.25 0.45 0.85 1.5}
+    {0.19 0.32 0.53 0.9 1.5}
+
+# every timing run of a diffusion pin has a search in its own arc
+proc unsearched {cell} {
+    set runs [plan::runs $cell]
+    set searched {}
+    foreach run $runs {
+        if {[dict get $run kind] eq "search" && [dict get $run step] eq "secant"} {
+            dict set searched [deck::search_variable $run] [dict get $run vector]
+        }
+    }
+    set missing {}
+    foreach run $runs {
+        if {[dict get $run kind] ne "timing" || [dict get $run drive [dict get $run pin]] ne "buffer"} {
+            continue
+        }
+        set variable [deck::search_variable $run]
+        if {![dict exists $searched $variable] || [dict get $searched $variable] ne [dict get $run vector]} {
+            lappend missing "[dict get $run id] [dict get $run vector]"
+        }
+    }
+    return $missing
+}
+returns "A0 and A1 are searched in each arc" {unsearched $mux} {}
+returns "C of the carry is searched in each arc" {unsearched $carry} {}
+returns "C of the sum is searched in each of its four arcs" {unsearched $sum} {}
+returns "C of the sum has a search for each side state and edge" \
+    {llength [lsearch -all -inline [lmap run [plan::runs $sum] {
+        expr {[dict get $run kind] eq "search" && [dict get $run step] eq "fit0" ? [dict get $run pin] : [continue]}}] C]} 8
 
 # plan, pieces and budget
 set runs [plan::runs $mux]
-returns "mux runs" {llength $runs} 440
-returns "mux transients" {plan::transients $runs} 432
+returns "mux runs" {llength $runs} 528
+returns "mux transients" {plan::transients $runs} 520
 returns "runs carry their plan index as id" {lmap run [lrange $runs 0 2] {dict get $run id}} {r0 r1 r2}
 set pieces [plan::pieces $mux $runs]
 returns "pieces by pin" {dict keys $pieces} {leak A0_cap A0 A1_cap A1 S_cap S}
@@ -127,7 +139,7 @@ report "library plan within both budgets" \
     [expr {[dict get $library combinational] > 0 && ![catch {plan::check_budget $library}]}] $library
 set status [run [file join $root char char.tcl] --plan ma_spl_mux2_1]
 report "char.tcl prints its plan first" \
-    [expr {[lindex $status 0] == 0 && [string match "char: planned 1296 combinational and 0 flip-flop transients in 21 ngspice runs*" [lindex $status 1]]}] $status
+    [expr {[lindex $status 0] == 0 && [string match "char: planned 1560 combinational and 0 flip-flop transients in 21 ngspice runs*" [lindex $status 1]]}] $status
 
 # one thread a run
 set folder [file join [pwd] build test_char spiceinit]
@@ -248,7 +260,7 @@ proc synthetic {cell runs vdd} {
         dict set values ${id}_d 1e-10
         dict set values ${id}_s 5e-11
         dict set values ${id}_pt [expr {[dict get $run slew] * 1e-9}]
-        if {$kind eq "search" && [dict get $run step] eq "newton2"} {
+        if {$kind eq "search" && [dict get $run step] eq "secant"} {
             dict set values [deck::search_variable $run] 1e-14
         }
     }
@@ -288,15 +300,41 @@ foreach {slow fast title} [list $first $second "first state slower" $second $fir
     returns "$title: slowest kept" {dict get $figures delay A0 rise 0 0} 0.3
 }
 
-# net capacitance search within 1 % of the target
-set newton [find_run $runs kind search pin A0 edge fall step newton2 slew_index 2]
-set target [lindex $char::diffusion_slews 2]
-foreach {share verdict} {0.0099 pass -0.0099 pass 0.0101 fail -0.0101 fail} {
-    set trial $values
-    dict set trial r${newton}_pt [expr {$target * (1 + $share) * 1e-9}]
-    set status [catch {results::reduce $mux $corner $runs $trial} message]
-    report "search [expr {100 * $share}] % off the target: $verdict" [expr {$status == ($verdict eq "fail")}] $message
+# Reduce with the pin transition of one run a share off a value, for each
+# share and expected verdict.
+proc pin_edge_cases {title id value cases} {
+    global values mux corner runs
+    foreach {share verdict} $cases {
+        set trial $values
+        dict set trial r${id}_pt [expr {$value * (1 + $share) * 1e-9}]
+        set status [catch {results::reduce $mux $corner $runs $trial} message]
+        report "$title, [format %g [expr {100 * $share}]] %: $verdict" [expr {$status == ($verdict eq "fail")}] $message
+    }
 }
+
+# net capacitance search within 1 % of the target
+pin_edge_cases "search off the target" [find_run $runs kind search pin A0 state 1 edge fall step secant slew_index 2] \
+    [lindex $char::diffusion_slews 2] {0.0099 pass -0.0099 pass 0.0101 fail -0.0101 fail}
+
+# the selected pin's bare edge behind buf_1 at or below the first index
+set bare [find_run $runs kind search pin A1 state 0 edge rise step fit0]
+set lowest [lindex $char::diffusion_slews 0]
+pin_edge_cases "bare edge above the first index" $bare $lowest {0 pass -0.5 pass 0.0001 fail}
+set trial $values
+dict set trial r${bare}_pt [expr {$lowest * 1.2e-9}]
+raises "a bare edge above the first index names the pin" {results::reduce $mux $corner $runs $trial} \
+    "*buf_1 alone gives A1 a 0.144 ns rise, above its first index of $lowest ns*"
+
+# the pin's own transition in every timing run within 1 % of its index
+set arc [find_run $runs kind timing pin A0 state 1 edge fall slew_index 3 load_index 4]
+set index [lindex $char::diffusion_slews 3]
+pin_edge_cases "pin's own edge off its index in the arc" $arc $index {0.0099 pass -0.0099 pass 0.0101 fail -0.0101 fail}
+set trial $values
+dict unset trial r${arc}_pt
+raises "a timing run without the pin's own edge fails" {results::reduce $mux $corner $runs $trial} "*no r${arc}_pt"
+set trial $values
+dict set trial r${arc}_pt [expr {$index * 2e-9}]
+raises "a pin twice as slow as its index fails" {results::reduce $mux $corner $runs $trial} "*A0's own fall takes 1.6 ns in the arc, not its index of 0.8 ns*"
 
 # missing and garbled figures in a reduction
 set trial $values

@@ -13,7 +13,7 @@ module ma_spl_maj3_1 (X, A, B, C);
     specify
         (A => X) = (0.225, 0.417);
         (B => X) = (0.258, 0.464);
-        (C => X) = (0.102, 0.394);
+        (C => X) = (0.105, 0.382);
     endspecify
 endmodule
 `endcelldefine

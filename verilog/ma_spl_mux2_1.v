@@ -11,8 +11,8 @@ module ma_spl_mux2_1 (X, A0, A1, S);
     assign X = (S & A1) | (~S & A0);
 
     specify
-        (A0 => X) = (0.109, 0.290);
-        (A1 => X) = (0.114, 0.286);
+        (A0 => X) = (0.112, 0.265);
+        (A1 => X) = (0.118, 0.261);
         (S => X) = (0.265, 0.324);
     endspecify
 endmodule

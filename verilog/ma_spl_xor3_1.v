@@ -13,7 +13,7 @@ module ma_spl_xor3_1 (X, A, B, C);
     specify
         (A => X) = (0.263, 0.515);
         (B => X) = (0.324, 0.569);
-        (C => X) = (0.275, 0.584);
+        (C => X) = (0.290, 0.612);
     endspecify
 endmodule
 `endcelldefine

@@ -11,9 +11,10 @@ namespace eval ::cell {
     variable stage         two
     # C reaches the sources of the pass network; A and B drive gates only
     variable diffusion     {C}
-    # C carries the diffusion of both C pass devices and a met1 run, so buf_1
-    # alone gives it a 113 ps edge at ss_n40C_1v60; the index starts above it
-    variable diffusion_slews {0.13 0.25 0.45 0.85 1.5}
+    # C carries both C pass devices, a met1 run and, in the arc, the pass
+    # node, so buf_1 alone gives it a 184 ps rise at ss_n40C_1v60; the index
+    # starts above it
+    variable diffusion_slews {0.19 0.32 0.53 0.9 1.5}
     # restored node of the pass network, labelled in the layout
     variable pass_node     N
     # pass network as {node variable one zero}, from the root; BDD order A, B, C,

@@ -11,13 +11,10 @@ namespace eval ::cell {
     variable stage         two
     # C reaches the sources of the pass network; A and B drive gates only
     variable diffusion     {C}
-    # C carries the diffusion of two pass devices and the gates of its own
-    # inverter, so buf_1 alone gives it a 201 ps edge at ss_n40C_1v60; the
-    # index starts above it
-    variable diffusion_slews {0.25 0.4 0.6 0.95 1.5}
-    # X follows C in every state, so C's net capacitance is searched with A
-    # high and B low, where C reaches N0 but the root leaves N on the leaf of CB
-    variable diffusion_search {C {A 1 B 0}}
+    # C carries two pass devices, the gates of its own inverter and, in the
+    # arc, the pass node, so buf_1 alone gives it a 312 ps rise at
+    # ss_n40C_1v60 with A and B equal; the index starts above it
+    variable diffusion_slews {0.32 0.47 0.69 1.02 1.5}
     # restored node of the pass network, labelled in the layout
     variable pass_node     N
     # pass network as {node variable one zero}, from the root; BDD order A, B,

@@ -34,13 +34,13 @@ These figures come from `make test` on the extracted cell (`spec/values.csv` of 
 | ss_100C_1v60 | 0.655 | 0.091 | 0.564 | 266 / 376 | 0.71 |
 | ss_n40C_1v60 | 0.649 | 0.043 | 0.605 | 512 / 373 | 0.996 |
 
-At the datasheet's point (150 ps input transition, 6 fF), the characterised delays compare with mux2_1's in the kit's Liberty as follows (`make lib`, `doc/datasheets/ma_spl_mux2_1.md`). Diffusion inputs are driven by buf_1, and their transition is the pin's own.
+At the datasheet's point (150 ps input transition, 6 fF), the characterised delays compare with mux2_1's in the kit's Liberty as follows (`make lib`, `doc/datasheets/ma_spl_mux2_1.md`). Diffusion inputs are driven by buf_1, and their transition is the pin's own in the arc.
 
 | corner | A1 to X rise / fall (ps) | mux2_1 (ps) | S to X rise / fall (ps) | mux2_1 (ps) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 114 / 286 | 173 / 349 | 265 / 324 | 258 / 365 |
-| ss_100C_1v60 | 277 / 417 | 302 / 728 | 458 / 480 | 453 / 772 |
-| ss_n40C_1v60 | 535 / 443 | 307 / 832 | 752 / 526 | 481 / 872 |
+| tt_025C_1v80 | 118 / 261 | 173 / 349 | 265 / 324 | 258 / 365 |
+| ss_100C_1v60 | 278 / 371 | 302 / 728 | 458 / 480 | 453 / 772 |
+| ss_n40C_1v60 | 531 / 402 | 307 / 832 | 752 / 526 | 481 / 872 |
 
 Over 30 mismatch samples at ss_n40C_1v60 the rise spreads from 405 to 626 ps (sigma 55 ps), against the 811 ps bound of row `restore_mux2_node_rise_mismatch`. Rises are slowest cold, and slower still at fs -40 C, which the next section bounds.
 
@@ -128,17 +128,17 @@ The extraction in `make` holds each layout to the netlist just written into `bui
 
 `block/timing.tcl` then writes `build/block/timing.rpt`, which holds the worst slack at each corner and the slowest path through each input pin of the row cells. `make crosscheck` recomputes every row-cell stage of those paths from the Liberty tables (`tools/stage_check.tcl`, within 1 ps), so a table read in the wrong sense or edge shows there.
 
-The signoff `routed` check holds the block to the cells as now drawn, and to Magic and KLayout DRC and to LVS of its GDS. The timing repair that this flow runs at global route ignores `MATCH_CELL_FOOTPRINT`, and it swapped two ma_spl_maj3_1 for sky130_fd_sc_hd__maj3_2, so `block/config.mk` keeps the kit's mux2, maj3 and xor3 cells out of the block. These figures come from `make block` on eight cores, which took 2 min 6 s:
+The signoff `routed` check holds the block to the cells as now drawn, and to Magic and KLayout DRC and to LVS of its GDS. The timing repair that this flow runs at global route ignores `MATCH_CELL_FOOTPRINT`, and it swapped two ma_spl_maj3_1 for sky130_fd_sc_hd__maj3_2, so `block/config.mk` keeps the kit's mux2, maj3 and xor3 cells out of the block. These figures come from `make block` on eight cores, which took 2 min 18 s in `make test`:
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | slowest path through a row cell, slack (ns) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.681 | 0.502 | 1.681 |
-| ss_100C_1v60 | 0.081 | 1.065 | 0.081 |
-| ss_n40C_1v60 | -0.453 | 1.075 | -0.453 |
+| tt_025C_1v80 | 1.750 | 0.509 | 1.750 |
+| ss_100C_1v60 | 0.188 | 1.070 | 0.188 |
+| ss_n40C_1v60 | -0.461 | 1.068 | -0.461 |
 
-The block misses its 4 ns clock at ss_n40C_1v60 by 0.453 ns, on the upper nibble's sum path from ci_reg_1 through carry_4, carry_5 and carry_6 to sum_7 and s_reg_7, and this stands in `signoff/pending`. With the cross-corner derate on every ma_ cell (`derated` lines of `build/block/timing.rpt`), the worst setup slack is 0.067 ns at ss_100C_1v60, where ma_spl_xor3_1 takes a derate of 1.05, and -0.876 ns at ss_n40C_1v60. One derate for every arc of a cell is pessimistic, because the carry path also runs B to X, which fs slows less than C to X.
+The block misses its 4 ns clock at ss_n40C_1v60 by 0.461 ns, on the upper nibble's sum path from ci_reg_1 through carry_4, carry_5 and carry_6 to sum_7 and s_reg_7, and this stands in `signoff/pending`. With the cross-corner derate on every ma_ cell (`derated` lines of `build/block/timing.rpt`), the worst setup slack is 0.151 ns at ss_100C_1v60, where ma_spl_xor3_1 takes a derate of 1.05, and -0.885 ns at ss_n40C_1v60. One derate for every arc of a cell is pessimistic, because the carry path also runs B to X, which fs slows less than C to X.
 
-The same sum path is the worst at every corner. The flow places 294 fill cells, and the cells cover 2300 um2 of the core (61 %). The select flip-flop drives all eight S pins, so S to X is the slowest mux arc at every corner. A carry drives the next C with an edge below that pin's first index at tt, and OpenSTA extrapolates there (K1 in `doc/design_review.rst`). Timing repair swaps the symmetric pins of the sum cells, so a carry may arrive on A instead of C.
+The same sum path is the worst at every corner. The flow places 290 fill cells, and the cells cover 2300 um2 of the core (61 %). The select flip-flop drives all eight S pins, so S to X is the slowest mux arc at every corner. Placement buffers drive A0 and A1 of the select cells with edges below their first index at every corner, and a carry drives the next C with an edge below its first index at tt and ss_100C_1v60, so OpenSTA extrapolates there (K1 in `doc/design_review.rst`). Timing repair swaps the symmetric pins of the sum cells, so a carry may arrive on A instead of C.
 
 ## Sign-off
 

@@ -69,13 +69,13 @@ At an input transition of 150 ps and a load of 6.00 fF, beside sky130_fd_sc_hd__
 |---|---|---|---|---|---|---|---|
 | tt 25 C 1.80 V | A to X | 225 | 200 | 417 | 403 | 78.03 | 26.89 |
 | tt 25 C 1.80 V | B to X | 258 | 199 | 464 | 383 | 89.72 | 23.34 |
-| tt 25 C 1.80 V | C to X | 102 | 211 | 394 | 403 | 46.47 | 27.04 |
+| tt 25 C 1.80 V | C to X | 105 | 211 | 382 | 403 | 46.13 | 27.04 |
 | ss 100 C 1.60 V | A to X | 513 | 359 | 623 | 826 | 61.52 | 20.91 |
 | ss 100 C 1.60 V | B to X | 541 | 347 | 698 | 811 | 71.15 | 19.08 |
-| ss 100 C 1.60 V | C to X | 305 | 370 | 581 | 834 | 38.56 | 22.32 |
+| ss 100 C 1.60 V | C to X | 306 | 370 | 567 | 834 | 38.45 | 22.32 |
 | ss -40 C 1.60 V | A to X | 913 | 356 | 679 | 935 | 58.08 | 19.31 |
 | ss -40 C 1.60 V | B to X | 938 | 355 | 753 | 932 | 66.72 | 18.03 |
-| ss -40 C 1.60 V | C to X | 639 | 364 | 601 | 942 | 34.89 | 20.86 |
+| ss -40 C 1.60 V | C to X | 641 | 364 | 603 | 942 | 34.92 | 20.86 |
 
 ## Cross corners
 
@@ -88,4 +88,4 @@ The largest ratio of any arc's delay at fs or sf to the same arc at the locked s
 
 ## Source of the figures
 
-Every figure comes from `make lib`, which runs char/char.tcl on the netlist that `signoff extract` writes, with the kit's combined device models, in one ngspice process per corner of 408 transients. The slowest side state of every arc is kept.
+Every figure comes from `make lib`, which runs char/char.tcl on the netlist that `signoff extract` writes, with the kit's combined device models, in 452 transients a corner, run in single-threaded ngspice processes, one for the operating points and two for each input pin. The slowest side state of every arc is kept.

@@ -63,14 +63,14 @@ At an input transition of 150 ps and a load of 6.00 fF, beside sky130_fd_sc_hd__
 
 | corner | arc | rise (ps) | sky130_fd_sc_hd__mux2_1 rise (ps) | fall (ps) | sky130_fd_sc_hd__mux2_1 fall (ps) | energy (fJ) | sky130_fd_sc_hd__mux2_1 energy (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt 25 C 1.80 V | A0 to X | 109 | 170 | 290 | 340 | 38.07 | 19.59 |
-| tt 25 C 1.80 V | A1 to X | 114 | 173 | 286 | 349 | 38.43 | 19.72 |
+| tt 25 C 1.80 V | A0 to X | 112 | 170 | 265 | 340 | 37.21 | 19.59 |
+| tt 25 C 1.80 V | A1 to X | 118 | 173 | 261 | 349 | 37.60 | 19.72 |
 | tt 25 C 1.80 V | S to X | 265 | 258 | 324 | 365 | 54.21 | 21.96 |
-| ss 100 C 1.60 V | A0 to X | 253 | 297 | 424 | 706 | 31.30 | 16.66 |
-| ss 100 C 1.60 V | A1 to X | 277 | 302 | 417 | 728 | 31.47 | 16.84 |
+| ss 100 C 1.60 V | A0 to X | 246 | 297 | 379 | 706 | 30.85 | 16.66 |
+| ss 100 C 1.60 V | A1 to X | 278 | 302 | 371 | 728 | 31.00 | 16.84 |
 | ss 100 C 1.60 V | S to X | 458 | 453 | 480 | 772 | 44.71 | 18.21 |
-| ss -40 C 1.60 V | A0 to X | 488 | 302 | 447 | 807 | 28.76 | 15.58 |
-| ss -40 C 1.60 V | A1 to X | 535 | 307 | 443 | 832 | 28.83 | 15.80 |
+| ss -40 C 1.60 V | A0 to X | 470 | 302 | 412 | 807 | 28.54 | 15.58 |
+| ss -40 C 1.60 V | A1 to X | 531 | 307 | 402 | 832 | 28.54 | 15.80 |
 | ss -40 C 1.60 V | S to X | 752 | 481 | 526 | 872 | 41.87 | 16.93 |
 
 ## Cross corners
@@ -84,4 +84,4 @@ The largest ratio of any arc's delay at fs or sf to the same arc at the locked s
 
 ## Source of the figures
 
-Every figure comes from `make lib`, which runs char/char.tcl on the netlist that `signoff extract` writes, with the kit's combined device models, in one ngspice process per corner of 432 transients. The slowest side state of every arc is kept.
+Every figure comes from `make lib`, which runs char/char.tcl on the netlist that `signoff extract` writes, with the kit's combined device models, in 520 transients a corner, run in single-threaded ngspice processes, one for the operating points and two for each input pin. The slowest side state of every arc is kept.

@@ -69,13 +69,13 @@ At an input transition of 150 ps and a load of 6.00 fF, beside sky130_fd_sc_hd__
 |---|---|---|---|---|---|---|---|
 | tt 25 C 1.80 V | A to X | 263 | 437 | 515 | 449 | 102.55 | 90.32 |
 | tt 25 C 1.80 V | B to X | 324 | 339 | 569 | 406 | 128.74 | 70.80 |
-| tt 25 C 1.80 V | C to X | 275 | 255 | 584 | 259 | 129.53 | 37.87 |
+| tt 25 C 1.80 V | C to X | 290 | 255 | 612 | 259 | 129.06 | 37.87 |
 | ss 100 C 1.60 V | A to X | 517 | 756 | 805 | 877 | 83.38 | 75.90 |
 | ss 100 C 1.60 V | B to X | 603 | 575 | 894 | 781 | 104.59 | 58.22 |
-| ss 100 C 1.60 V | C to X | 517 | 412 | 917 | 520 | 104.23 | 31.15 |
+| ss 100 C 1.60 V | C to X | 534 | 412 | 954 | 520 | 103.91 | 31.15 |
 | ss -40 C 1.60 V | A to X | 886 | 805 | 851 | 1041 | 77.48 | 72.57 |
 | ss -40 C 1.60 V | B to X | 991 | 608 | 935 | 974 | 96.63 | 56.61 |
-| ss -40 C 1.60 V | C to X | 906 | 459 | 905 | 631 | 96.00 | 29.82 |
+| ss -40 C 1.60 V | C to X | 940 | 459 | 943 | 631 | 95.89 | 29.82 |
 
 ## Cross corners
 
@@ -88,4 +88,4 @@ The largest ratio of any arc's delay at fs or sf to the same arc at the locked s
 
 ## Source of the figures
 
-Every figure comes from `make lib`, which runs char/char.tcl on the netlist that `signoff extract` writes, with the kit's combined device models, in one ngspice process per corner of 648 transients. The slowest side state of every arc is kept.
+Every figure comes from `make lib`, which runs char/char.tcl on the netlist that `signoff extract` writes, with the kit's combined device models, in 760 transients a corner, run in single-threaded ngspice processes, one for the operating points and two for each input pin. The slowest side state of every arc is kept.
